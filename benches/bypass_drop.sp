@@ -1,0 +1,88 @@
+bypass switch drop at count 1 and open-switch leakage at count 3
+.param freq=915e6
+.param lmatch=120n
+.param rloss={2*3.14159265*freq*lmatch/30}
+.param level=-20
+.param pin={1e-3*pwr(10, level/10)}
+.param amp={sqrt(800*pin)/2}
+.param vstart=0.45
+
+.include $ROOT/design/rectifier_core.spice
+
+* source and match
+vsp sp 0 sin(0 {amp} {freq} 0 0 0)
+vsn sn 0 sin(0 {amp} {freq} 0 0 180)
+rsp sp ap 50
+rsn sn an 50
+lp ap bp {lmatch}
+ln an bn {lmatch}
+rlp bp rfp {rloss}
+rln bn rfn {rloss}
+
+* supplies
+vddc vddc 0 {vdd}
+vddl vddl 0 {vdd}
+
+* count 1 through kit cells
+vlow low_src 0 0
+rlow low_src low_in 1k
+xbuf2 on2 low_in vddl 0 sg13g2_buf_1
+xbuf3 on3 low_in vddl 0 sg13g2_buf_1
+xbufsh shunt low_in vddl 0 sg13g2_buf_1
+vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 124n 250n)
+rclk clk_src clk_in 1k
+xbufclk clk clk_in vddl 0 sg13g2_buf_1
+
+* core and load
+xcore rfp rfn vout n1 n2 shunt on2 on3 clk vddc 0 rectifier_core
+rload vout 0 100k
+.ic v(n1)={vstart} v(n2)={vstart} v(vout)={vstart}
+.ic v(xcore.xcs1.1)={vstart} v(xcore.xcs2.1)={vstart} v(xcore.xcs3.1)={vstart}
+
+* stage 3 switches alone, held open at a count-3 operating point
+vtop3 top3 0 3.4
+vbot3 bot3 0 2.25
+vcasc3 casc3 0 1.1
+vhigh high_src 0 {vdd}
+rhigh high_src high_in 1k
+xbufon on_open high_in vddl 0 sg13g2_buf_1
+xopen rf_idle rf_idle xa_open xb_open top3 bot3 casc3 on_open shunt clk vddl 0 stage_switches
+rrf rf_idle 0 50
+xstage_open xa_open xb_open bot3 top3 0 ccdd_stage_high
+
+.control
+set num_threads=1
+save v(vout) v(n1) v(n2) i(vtop3)
+tran 20p 2u 0 20p uic
+let drop2 = v(n2) - v(n1)
+let drop3 = v(vout) - v(n2)
+meas tran d2a avg drop2 from=1.5u to=2u
+meas tran d3a avg drop3 from=1.5u to=2u
+meas tran va avg v(vout) from=1.5u to=2u
+meas tran ileak avg i(vtop3) from=1.5u to=2u
+let leak3_na = -1e9*ileak
+echo "leak3_na = $&leak3_na"
+alterparam level=-15
+alterparam vstart=0.9
+reset
+save v(vout) v(n1) v(n2)
+tran 20p 2u 0 20p uic
+let drop2 = v(n2) - v(n1)
+let drop3 = v(vout) - v(n2)
+meas tran d2b avg drop2 from=1.5u to=2u
+meas tran d3b avg drop3 from=1.5u to=2u
+meas tran vb avg v(vout) from=1.5u to=2u
+let drop2_mv = 1e3*abs(d2a)
+if abs(d2b) > abs(d2a)
+  let drop2_mv = 1e3*abs(d2b)
+end
+let drop3_mv = 1e3*abs(d3a)
+if abs(d3b) > abs(d3a)
+  let drop3_mv = 1e3*abs(d3b)
+end
+echo "vout_low_v = $&va"
+echo "vout_u1_v = $&vb"
+echo "drop2_mv = $&drop2_mv"
+echo "drop3_mv = $&drop3_mv"
+.endc
+.end

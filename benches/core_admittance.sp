@@ -1,0 +1,76 @@
+rectifier core input admittance at each stage count
+.param stages=1
+.param freq=915e6
+.param amp=0.35
+.param vhold=1.0
+.param tstep={1/(100*freq)}
+
+.include $ROOT/design/rectifier_core.spice
+
+* drive near the -13 dBm swing
+vsp sp 0 sin(0 {amp} {freq} 0 0 0)
+vsn sn 0 sin(0 {amp} {freq} 0 0 180)
+rsp sp ap 1
+rsn sn an 1
+vip ap rfp 0
+vin an rfn 0
+
+* supplies
+vddc vddc 0 {vdd}
+vddl vddl 0 {vdd}
+
+* logic inputs through kit cells
+von2 on2_src 0 {stages >= 2 ? vdd : 0}
+von3 on3_src 0 {stages >= 3 ? vdd : 0}
+ron2 on2_src on2_in 1k
+ron3 on3_src on3_in 1k
+xbuf2 on2 on2_in vddl 0 sg13g2_buf_1
+xbuf3 on3 on3_in vddl 0 sg13g2_buf_1
+vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 124n 250n)
+rclk clk_src clk_in 1k
+xbufclk clk clk_in vddl 0 sg13g2_buf_1
+vsh sh_src 0 0
+rsh sh_src sh_in 1k
+xbufsh shunt sh_in vddl 0 sg13g2_buf_1
+
+* core and load
+xcore rfp rfn vout n1 n2 shunt on2 on3 clk vddc 0 rectifier_core
+rload vout 0 100k
+
+.param v1={stages == 1 ? vhold : vhold/stages}
+.param v2={stages == 3 ? 2*vhold/3 : vhold}
+.ic v(n1)={v1} v(n2)={v2} v(vout)={vhold}
+.ic v(xcore.xcs1.1)={v1} v(xcore.xcs2.1)={v2} v(xcore.xcs3.1)={vhold}
+
+.control
+set num_threads=1
+save v(rfp) v(rfn) i(vip) i(vin)
+let w = 2*3.14159265*915e6
+foreach n 1 2 3
+  alterparam stages=$n
+  reset
+  tran 10.929p 300n 0 10.929p uic
+  linearize v(rfp) v(rfn) i(vip) i(vin)
+  let npts = length(time)
+  let first = npts - 1 - 100*100
+  let last = npts - 2
+  let t = time[first,last]
+  let vd = v(rfp)[first,last] - v(rfn)[first,last]
+  let id = (i(vip)[first,last] - i(vin)[first,last])/2
+  let c = cos(w*t)
+  let s = sin(w*t)
+  let vre = 2*mean(vd*c)
+  let vim = 2*mean(vd*s)
+  let ire = 2*mean(id*c)
+  let iim = 2*mean(id*s)
+  let mag = vre*vre + vim*vim
+  let g = (ire*vre + iim*vim)/mag
+  let b = (ire*vim - iim*vre)/mag
+  let cin = 1e12*b/w
+  let rin = 1e-3/g
+  echo "cin{$n}_pf = $&cin"
+  echo "rin{$n}_kohm = $&rin"
+  destroy all
+end
+.endc
+.end

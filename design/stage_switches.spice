@@ -1,0 +1,54 @@
+.subckt stage_switches rfp rfn xa xb top bot casc on shunt clk vdd vss
+
+* coupling
+* 0.38 pF: as in stage 1
+XCa rfp pa cap_cmim w=16u l=16u
+* 0.38 pF: as XCa
+XCb rfn pb cap_cmim w=16u l=16u
+
+* isolation held on by the stage voltage
+* 2 um: conducts near the bot peak of the swing, kept small for its off capacitance
+XMia pa top xa vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 8 um: carries the top peak, where its source sits at its bulk
+XMpa pa bot xa top sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 2 um: as XMia
+XMib pb top xb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 8 um: as XMpa
+XMpb pb bot xb top sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* start-up assist
+* A stage that comes in with no voltage of its own leaves the isolation switches off and
+* never starts, so these NMOS are driven from the clock while the stage is active.
+Xassist on clk vdd vss bot assist_gate switch_driver
+* 4 um: passes the swing to a stage that starts from zero volts
+XMsa pa assist_gate xa vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 4 um: as XMsa
+XMsb pb assist_gate xb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* bypass
+* 0.15 um: minimum, drives one gate
+XMon onb on vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3 um: balances XMon
+XMop onb on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xdriver onb clk vdd vss bot bypass_gate switch_driver
+* 2 um: under 1 kohm with 0.45 V of body bias at 1.08 V of drive
+XMbp top bypass_gate bot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* shunt level shift
+* 0.15 um by 3 um: sinks about 5 uA at vdd, enough to slew the shunt gate in 20 ns
+XMsink sink_low shunt vss vss sg13_lv_nmos w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3 um: cascode on casc, keeps XMsink under 1 V
+XMcas1 sink_mid casc sink_low vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3 um: cascode on bot, keeps XMcas1 under one stage voltage
+XMcas2 mirror bot sink_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.6 um by 0.5 um: mirror input, long for matching to XMm2
+XMm1 mirror mirror top top sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* 0.6 um by 0.5 um: one to one with XMm1
+XMm2 shunt_gate mirror top top sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* 0.15 um by 20 um: well under a microampere, so the mirror wins and the gate still falls in 100 ns
+XMpd shunt_gate top bot vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* shunt
+* 2.5 um: about 0.5 mA at one stage voltage of drive with body bias
+XMsh top shunt_gate bot vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+.ends stage_switches

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and again from a second reading of the plan against the specification. Each finding below is a failing case worked by hand from the kit's models. The table gives the fix that the design carries and the run or row that now covers it, with its result. Figures name their run. A run marked "not run yet" has not been made, and the finding stays open until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and result
+   * - 1
+     - A bare 20 MOhm rhigh string has about 0.64 pF to substrate, so its tap lags the output by about 2 us (2.8 us at slow_cold). A -20 to -8 dBm step at count 1 then overshoots U1 far enough to overstress stage 1, and each removal gains about 8 cycles.
+     - fatal
+     - A cap_cmim across every divider segment in inverse ratio to its resistance, so each tap follows the output within 0.1 us.
+     - RESULT_1
+   * - 2
+     - Parking a bypassed stage's inner nodes hangs its coupling capacitors across the RF input, so count 1 receives 6 to 9% of the available power and count 3 about 45%.
+     - fatal
+     - The coupling capacitors of stages 2 and 3 reach their stage through isolation switches at their inner plates. These are transmission gates held by the stage's own nodes, so a bypassed stage is isolated and an active one is connected.
+     - RESULT_2
+   * - 3
+     - A three-device clamp stack from the output regulating at 3.4 V puts 1.45 to 1.85 V across its top device.
+     - fatal
+     - One shunt across each stage, each driven from its own stage, so no shunt device spans more than one stage.
+     - RESULT_3
+   * - 4
+     - At count 1 every node above stage 1 sits at the output, so a driver supplied only from the stage nodes has no gate drive, and at slow_cold the bypasses are only partly on.
+     - serious
+     - The bypass drivers pump a gate drive about one rail above the switch's source from the 4 MHz clock through cap_cmim, on a cross-coupled pair supplied from the source node.
+     - RESULT_4
+   * - 5
+     - With RF present and the rail down, the taps float to the output and the shunts cannot turn on, so at -3 dBm the output can pass 3.5 V.
+     - serious
+     - The count-3 divider legs conduct with their selects low. The state lies outside the specified rail range and is run once at typical.
+     - RESULT_5
+   * - 6
+     - At -8 dBm the count-2 output sits on U2, so the final count differs between corners, and the climb to U2 alone can take 44 to 65 cycles.
+     - serious
+     - The settled output at -18, -13, -8 and -3 dBm must clear the thresholds of its count by 10%, and each level has one expected count, tabulated in the datasheet.
+     - RESULT_6
+   * - 7
+     - A hysteresis device ten times too wide shifts every comparator sample alike, so a sigma row does not move, and a POR without its delay capacitor releases earlier, so a maximum row still passes.
+     - serious
+     - The planted comparator fault draws the input pair at a tenth of its area, which moves the offset sigma past 5 mV.
+     - RESULT_7
+   * - 8
+     - Staircase PCE points held 1.3 to 3.3 us against a 3 us time constant read 9 to 25% low.
+     - serious
+     - Every table point is its own precharged run, accepted once the output moves less than 0.2% over the last time constant.
+     - RESULT_8
+   * - 9
+     - The whole-circuit runs, table points and fault reruns can push CI to 120 minutes.
+     - serious
+     - Benches start precharged unless they test start-up, and the per-cycle cost and each bench's CPU time are measured.
+     - RESULT_9
+   * - 10
+     - U3 must lie within 3.25 to 3.45 V, but one sigma of 5 mV offset moves it by 57 mV.
+     - serious
+     - The up comparator is designed for 3 mV sigma.
+     - RESULT_10
+   * - 11
+     - A stress bench that passes through -8 dBm never meets -3 dBm at count 1.
+     - serious
+     - The stress bench steps from -20 to -3 dBm directly, then back, then to -8 dBm.
+     - RESULT_11
+   * - 12
+     - Ten to twelve flip-flops at 4 MHz take about 1 uA, against a 1.0 uA line for the controller.
+     - minor
+     - The controller line is 1.5 uA, with at most 12 flip-flops and 0.8 uA of margin.
+     - RESULT_12
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and result
+   * - 13
+     - In reset, or before the clock starts, every switch was open, so stages 2 and 3 got no RF and stage 1 alone, unloaded, charged past 1.32 V at -3 dBm.
+     - serious
+     - Isolation switches are held closed by their own stage nodes and need no clock or rail. Only the bypasses are normally open, so reset and a stopped clock give three active stages.
+     - RESULT_13
+   * - 14
+     - The shunt pulls the output back below U(n) within about 60 ns, so a 4 MHz synchroniser samples the up signal about once in eleven periods, and settling can be late or missed.
+     - serious
+     - The up comparator sets a latch asynchronously. The latch is synchronised and cleared after each decision and at the end of each wait.
+     - RESULT_14
+   * - 15
+     - Two counts can both be stable at one input level, and the PCE and sensitivity benches approach only from count 3.
+     - serious
+     - At each named level the count below must settle above its up threshold and the count above below its down threshold.
+     - RESULT_15
+   * - 16
+     - A flying-capacitor driver refreshed to the rail cannot hold off 3.3 V with a two-device stack, and it is supplied from the rail, not the stage nodes.
+     - serious
+     - Only cap_cmim spans the voltage domains. The clock is coupled through capacitors into a cross-coupled pair supplied from the switch's source node, which makes the gate drive locally.
+     - RESULT_16
