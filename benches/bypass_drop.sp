@@ -1,6 +1,6 @@
 bypass switch drop at count 1 and open-switch leakage at count 3
 .param freq=915e6
-.param lmatch=120n
+.param lmatch=87n
 .param rloss={2*3.14159265*freq*lmatch/30}
 .param level=-20
 .param pin={1e-3*pwr(10, level/10)}
@@ -62,7 +62,10 @@ meas tran va avg v(vout) from=1.5u to=2u
 meas tran ileak avg i(vtop3) from=1.5u to=2u
 let leak3_na = -1e9*ileak
 echo "leak3_na = $&leak3_na"
-alterparam level=-15
+set low2 = "$&d2a"
+set low3 = "$&d3a"
+set lowv = "$&va"
+alterparam level=-14
 alterparam vstart=0.9
 reset
 save v(vout) v(n1) v(n2)
@@ -72,6 +75,8 @@ let drop3 = v(vout) - v(n2)
 meas tran d2b avg drop2 from=1.5u to=2u
 meas tran d3b avg drop3 from=1.5u to=2u
 meas tran vb avg v(vout) from=1.5u to=2u
+let d2a = $low2
+let d3a = $low3
 let drop2_mv = 1e3*abs(d2a)
 if abs(d2b) > abs(d2a)
   let drop2_mv = 1e3*abs(d2b)
@@ -80,7 +85,7 @@ let drop3_mv = 1e3*abs(d3a)
 if abs(d3b) > abs(d3a)
   let drop3_mv = 1e3*abs(d3b)
 end
-echo "vout_low_v = $&va"
+echo "vout_low_v = $lowv"
 echo "vout_u1_v = $&vb"
 echo "drop2_mv = $&drop2_mv"
 echo "drop3_mv = $&drop3_mv"

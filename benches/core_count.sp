@@ -6,7 +6,7 @@ rectifier core at a fixed stage count
 .param pin={1e-3*pwr(10, level/10)}
 .param amp={sqrt(800*pin)/2}
 .param freq=915e6
-.param lmatch=120n
+.param lmatch=87n
 .param rloss={2*3.14159265*freq*lmatch/30}
 .param vguess={sqrt(pin*0.3*1e5)}
 .param vtrip=10

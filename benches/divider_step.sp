@@ -1,16 +1,20 @@
-divider step response and dc ratio at each count
+divider step response and dc ratio at each threshold
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 vref ref 0 {vref}
 
-* out of each count: up step at 1 us, down step at 10 us
-vout1 drive1 0 dc 0.9 pwl(0 0.6 1u 0.6 1.005u 0.95)
+* up steps from 0.7 to 1.05 of the threshold, down steps from 1.5 to 0.95
+vout1 drive1 0 dc 0.63 pwl(0 0.63 1u 0.63 1.005u 0.945)
 rout1 drive1 out1 1k
-vout2 drive2 0 dc 2.1 pwl(0 1.5 1u 1.5 1.005u 2.2 10u 2.2 10.005u 0.62)
+vout2 drive2 0 dc 1.47 pwl(0 1.47 1u 1.47 1.005u 2.205)
 rout2 drive2 out2 1k
-vout3 drive3 0 dc 3.35 pwl(0 2.35 1u 2.35 1.005u 3.5 10u 3.5 10.005u 1.33)
+vout3 drive3 0 dc 2.345 pwl(0 2.345 1u 2.345 1.005u 3.5)
 rout3 drive3 out3 1k
+vout4 drive4 0 dc 0.975 pwl(0 0.975 1u 0.975 1.005u 0.6175)
+rout4 drive4 out4 1k
+vout5 drive5 0 dc 2.1 pwl(0 2.1 1u 2.1 1.005u 1.33)
+rout5 drive5 out5 1k
 
 * select levels through standard cells
 vhi hi_src 0 dc {vdd}
@@ -20,71 +24,65 @@ rlo lo_src lo 10k
 xbh sel_hi hi vdd 0 sg13g2_buf_1
 xbl sel_lo lo vdd 0 sg13g2_buf_1
 
-* one divider per count, each tap loaded by its comparator
+* one divider per threshold, each tap loaded by its comparator
 xd1 out1 0 sel_hi sel_lo sel_lo sel_lo sel_lo up1 dn1 sense_divider
 xd2 out2 0 sel_lo sel_hi sel_lo sel_hi sel_lo up2 dn2 sense_divider
 xd3 out3 0 sel_lo sel_lo sel_hi sel_lo sel_hi up3 dn3 sense_divider
+xd4 out4 0 sel_lo sel_hi sel_lo sel_hi sel_lo up4 dn4 sense_divider
+xd5 out5 0 sel_lo sel_lo sel_hi sel_lo sel_hi up5 dn5 sense_divider
 xcu1 up1 ref vdd 0 cu1 comparator
 xcd1 ref dn1 vdd 0 cd1 comparator
 xcu2 up2 ref vdd 0 cu2 comparator
 xcd2 ref dn2 vdd 0 cd2 comparator
 xcu3 up3 ref vdd 0 cu3 comparator
 xcd3 ref dn3 vdd 0 cd3 comparator
+xcu4 up4 ref vdd 0 cu4 comparator
+xcd4 ref dn4 vdd 0 cd4 comparator
+xcu5 up5 ref vdd 0 cu5 comparator
+xcd5 ref dn5 vdd 0 cd5 comparator
 
 .control
 set num_threads=1
-save out1 out2 out3 up1 up2 dn2 up3 dn3
+save out1 out2 out3 out4 out5 up1 up2 up3 dn4 dn5
 
-* dc ratio at each threshold
-op
-let err = 100*(v(up1)/v(out1)*0.9/0.3 - 1)
+* dc ratio 5% past each threshold, where the comparator is settled, and the settled tap after each step
+* each sweep walks from the starting level in ten steps, which the solver needs at ss and -40 C
+dc vout1 0.63 0.945 0.0315
+let fin = v(up1)[10]
+set fin_1 = "$&fin"
+let err = 100*(v(up1)[10]/v(out1)[10]*0.9/0.3 - 1)
 set err_u1 = "$&err"
-let err = 100*(v(up2)/v(out2)*2.1/0.3 - 1)
+dc vout2 1.47 2.205 0.0735
+let fin = v(up2)[10]
+set fin_2 = "$&fin"
+let err = 100*(v(up2)[10]/v(out2)[10]*2.1/0.3 - 1)
 set err_u2 = "$&err"
-let err = 100*(v(up3)/v(out3)*3.35/0.3 - 1)
+dc vout3 2.345 3.5 0.1155
+let fin = v(up3)[10]
+set fin_3 = "$&fin"
+let err = 100*(v(up3)[10]/v(out3)[10]*3.35/0.3 - 1)
 set err_u3 = "$&err"
-alter vout2 dc=0.65
-alter vout3 dc=1.4
-op
-let err = 100*(v(dn2)/v(out2)*0.65/0.3 - 1)
+dc vout4 0.975 0.6175 -0.03575
+let fin = v(dn4)[10]
+set fin_4 = "$&fin"
+let err = 100*(v(dn4)[10]/v(out4)[10]*0.65/0.3 - 1)
 set err_d2 = "$&err"
-let err = 100*(v(dn3)/v(out3)*1.4/0.3 - 1)
+dc vout5 2.1 1.33 -0.077
+let fin = v(dn5)[10]
+set fin_5 = "$&fin"
+let err = 100*(v(dn5)[10]/v(out5)[10]*1.4/0.3 - 1)
 set err_d3 = "$&err"
 
-* settled taps after each step
-alter vout1 dc=0.95
-alter vout2 dc=2.2
-alter vout3 dc=3.5
-op
-let fin = v(up1)
-set fin_up1 = "$&fin"
-let fin = v(up2)
-set fin_up2 = "$&fin"
-let fin = v(up3)
-set fin_up3 = "$&fin"
-alter vout2 dc=0.62
-alter vout3 dc=1.33
-op
-let fin = v(dn2)
-set fin_dn2 = "$&fin"
-let fin = v(dn3)
-set fin_dn3 = "$&fin"
-
-* step response, each source back at its starting level
-alter vout1 dc=0.6
-alter vout2 dc=1.5
-alter vout3 dc=2.35
-tran 2n 19u
-compose finals values $fin_up1 $fin_up2 $fin_up3 $fin_dn2 $fin_dn3
-compose starts values 1u 1u 1u 10u 10u
+* step response
+tran 2n 10u
+compose finals values $fin_1 $fin_2 $fin_3 $fin_4 $fin_5
 let worst = 0
 let k = 0
-foreach tap up1 up2 up3 dn2 dn3
+foreach tap up1 up2 up3 dn4 dn5
   let fin = finals[k]
-  let tstep = starts[k]
-  let window = (time gt tstep) * (time lt tstep + 8.9u)
+  let window = time gt 1u
   let outside = (v($tap) gt fin*1.01) + (v($tap) lt fin*0.99)
-  let lag = (vecmax(window*outside*time) - tstep)*1e6
+  let lag = (vecmax(window*outside*time) - 1u)*1e6
   if lag gt worst
     let worst = lag
   end

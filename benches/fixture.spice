@@ -4,7 +4,7 @@
 
 * per-side source amplitude for an available power in dbm, 100 ohm differential source
 .func side_amplitude(p) {sqrt(0.8 * pow(10, p / 10)) / 2}
-.param lmatch=60n
+.param lmatch=87n
 
 * differential source, 50 ohm a side, through the match inductors (q of 30)
 vcarrier carrier 0 sin(0 1 915meg)

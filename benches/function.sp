@@ -13,11 +13,12 @@ vdd vdd 0 pwl(0 0 0.5u {vdd})
 
 * storage precharged near the -18 dbm level of count 1
 .ic v(vout)=0.55 v(xh.n2)=0.55 v(xh.n1)=0.55
+.ic v(xh.xcore.xcs1.1)=0.55 v(xh.xcore.xcs2.1)=0.55 v(xh.xcore.xcs3.1)=0.55
 
 .control
 set num_threads=1
 save v(vout) v(xh.on2) v(xh.on3)
-tran 10n 34u 0 40p
+tran 10n 34u
 linearize v(vout) v(xh.on2) v(xh.on3)
 wrdata counts.txt v(xh.on2) v(xh.on3)
 echo "vout_rest_v = $&v(vout)[999]"

@@ -8,12 +8,15 @@ venvelope envelope 0 {side_amplitude(pin_dbm)}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 
 * storage precharged near the expected level, split as at count 3 out of reset
-.ic v(vout)={output_guess(pin_dbm)} v(xh.n2)={2 * output_guess(pin_dbm) / 3} v(xh.n1)={output_guess(pin_dbm) / 3}
+* the storage capacitors' inner plates too, or the precharge is lost at t=0
+.param guess={output_guess(pin_dbm)}
+.ic v(vout)={guess} v(xh.n2)={2 * guess / 3} v(xh.n1)={guess / 3}
+.ic v(xh.xcore.xcs3.1)={guess} v(xh.xcore.xcs2.1)={2 * guess / 3} v(xh.xcore.xcs1.1)={guess / 3}
 
 .control
 set num_threads=1
 save v(vout) v(xh.on2) v(xh.on3)
-tran 20p 16u 15u 40p
+tran 10n 12u 11u
 wrdata output.txt v(vout)
 let last = length(v(vout)) - 1
 let count = 1 + (v(xh.on2)[last] gt 0.5) + (v(xh.on3)[last] gt 0.5)

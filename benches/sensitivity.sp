@@ -9,7 +9,7 @@ vdd vdd 0 pwl(0 0 0.5u {vdd})
 .control
 set num_threads=1
 save v(vout) v(xh.on2) v(xh.on3)
-tran 20p 24u 23u 40p
+tran 10n 24u 23u
 wrdata output.txt v(vout)
 let last = length(v(vout)) - 1
 let count = 1 + (v(xh.on2)[last] gt 0.5) + (v(xh.on3)[last] gt 0.5)

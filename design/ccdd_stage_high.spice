@@ -1,7 +1,7 @@
 .subckt ccdd_stage_high xa xb bot top vss
 
 * pair to bot
-* 2 um: as in stage 1, since a wider device adds input capacitance faster than body bias costs drive
+* 2 um: as in stage 1, so each active stage adds the same input capacitance
 XMn1 xa xb bot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2 um: mirror of XMn1
 XMn2 xb xa bot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,31 +1,53 @@
 .subckt por vdd vss rst_n
 
+* ratios and delay
+.param ksense=0.78 rsense=2e6 rdelay=2.2e6 rsh=1360 weff=0.46u
+
 * level detector
-* the branch conducts only once vdd exceeds a pmos and an nmos threshold in series, about 0.9 V
-xmen top rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* 0.5u: low drop in series with the detector, opens after release so no static current flows
-xmp1 sense sense top top sg13_lv_pmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-* 0.3u/2u: pmos threshold of the detector, tens of nA at 1.2 V
-xmn1 sense sense vss vss sg13_lv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-* 0.3u/2u: nmos threshold of the detector
+* trip starts low and only a current above the detector threshold lifts it, so no ramp speed can start the delay early
+xen dtop rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.56u pd=1.56u
+* 0.3u: a few kohm in series with the 2 Mohm divider, opens after release
+xr1 dtop sense vss rhigh w=0.5u l={(1-ksense)*rsense*weff/rsh} b=0
+* 0.44 Mohm: upper part of the divider
+xr2 sense vss vss rhigh w=0.5u l={ksense*rsense*weff/rsh} b=0
+* 1.56 Mohm: sense at 0.78 of the rail, so the detector trips near 0.86 V at typical and under 1 V at ss, -40 C
+xmd mirror sense vss vss sg13_hv_nmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* 1u/1u thick oxide: its threshold spreads less over corners than the thin-oxide devices
+xm1 mirror mirror vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+* 0.5u/1u: diode of the mirror
+xm2 trip mirror vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+* 0.5u/1u: matched to xm1
+xpd trip nrst vss vss sg13_lv_nmos w=0.15u l=20u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u/20u: tens of nA, the current the mirror must beat; off after release
+xhold trip nrst vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u/1u: holds trip high once released, when the divider and mirror carry no current
 
 * delay
-xmp2 delay sense top top sg13_lv_pmos w=0.3u l=2u as=0.14p ad=0.14p ps=1.56u pd=1.56u
-* 0.3u/2u: mirrors the detector current onto the delay capacitor
-xcd delay vss cap_cmim w=8u l=8u
-* 96 fF: a few us of delay at the detector current
-xmhold delay late vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.56u pd=1.56u
-* 0.3u: latches the delay node high once released
-xmleak delay late vss vss sg13_lv_nmos w=0.15u l=8u as=0.07p ad=0.07p ps=1.26u pd=1.26u
-* 0.15u/8u: outweighs the detector below about 0.9 V, so the delay only starts near the trip level
+xan tripb trip vss vss sg13_lv_nmos w=0.15u l=4u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u/4u: weak, limits crowbar current while trip rises slowly on a slow ramp
+xap tripb trip vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+* 0.5u: outweighs the leakage of xan near 0.1 V of rail, so tripb starts high
+xgn go tripb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.56u pd=1.56u
+* 0.3u: keeps the delay capacitor empty until trip rises
+xgp go tripb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.29p ad=0.29p ps=2.16u pd=2.16u
+* 0.6u: a few kohm against the 2.2 Mohm delay resistor
+xrd go slow vss rhigh w=0.5u l={rdelay*weff/rsh} b=0
+* 2.2 Mohm: with xcd, about 4 us to the raised threshold of xsn at typical
+xcd slow vss cap_cmim w=36.5u l=36.5u
+* 2 pF: large against the inverter gate, so the delay is set by rhigh and cap_cmim
 
-* output
-xmn3 late delay vss vss sg13_lv_nmos w=0.15u l=1u as=0.07p ad=0.07p ps=1.26u pd=1.26u
-* 0.15u/1u: weak first inverter limits crowbar current on the slow delay edge
-xmp3 late delay vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.07p ad=0.07p ps=1.26u pd=1.26u
-* 0.15u/1u: same reason as xmn3
-xmn4 rst_n late vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.56u pd=1.56u
+* output with hysteresis
+* nrst must follow the rail from the first 0.1 V, or the loop through xhold latches released; the thin-oxide nmos leaks far more than the pmos at 85 C, so the pmos is made much stronger
+xsn nrst slow vss vss sg13_lv_nmos w=0.15u l=4u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u/4u: weak, limits crowbar current on the slow rc edge
+xsp nrst slow vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+* 0.5u: outweighs the leakage of xsn near 0.1 V of rail
+xcn vdd nrst cap_cmim w=5u l=5u
+* 38 fF: lifts nrst with a fast ramp
+xfb slow nrst vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u: snaps slow to the rail once nrst falls
+xon rst_n nrst vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.56u pd=1.56u
 * 0.3u: drives one standard-cell input
-xmp4 rst_n late vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.29p ad=0.29p ps=2.16u pd=2.16u
+xop rst_n nrst vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.29p ad=0.29p ps=2.16u pd=2.16u
 * 0.6u: twice the nmos for a mid-rail threshold
 .ends

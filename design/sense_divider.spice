@@ -1,11 +1,11 @@
 .subckt sense_divider out vss sel_up1 sel_up2 sel_up3 sel_dn2 sel_dn3 tap_up tap_dn
 
 * trip ratios, tap over out at 0.3 V
-.param ru1={0.3/0.9}
-.param ru2={0.3/2.1}
+.param ru1={0.3/0.66}
+.param ru2={0.3/1.5}
 .param ru3={0.3/3.35}
-.param rd2={0.3/0.65}
-.param rd3={0.3/1.4}
+.param rd2={0.3/0.61}
+.param rd3={0.3/1.3}
 
 * string and kit constants
 .param rstring=22e6 rsh=1360 weff=0.46u cdens=1.5e-3 tau=20u
@@ -37,33 +37,33 @@ xr1 u3 vss vss rhigh w=0.5u l={r1*weff/rsh} b=0
 xc1 u3 vss cap_cmim w={a1} l={a1}
 * 10.2 pF: tau over r1
 xr2 u2 u3 vss rhigh w=0.5u l={r2*weff/rsh} b=0
-* 1.17 Mohm: u2 tap at 0.3 / 2.1 of out
+* 2.43 Mohm: u2 tap at 0.3 / 1.5 of out
 xc2 u2 u3 cap_cmim w={a2} l={a2}
-* 17.2 pF: tau over r2 plus the substrate charge below
+* 8.3 pF: tau over r2 plus the substrate charge below
 xr3 d3 u2 vss rhigh w=0.5u l={r3*weff/rsh} b=0
-* 1.57 Mohm: d3 tap at 0.3 / 1.4 of out
+* 0.68 Mohm: d3 tap at 0.3 / 1.3 of out
 xc3 d3 u2 cap_cmim w={a3} l={a3}
-* 12.9 pF: tau over r3 plus the substrate charge below
+* 30.2 pF: tau over r3 plus the substrate charge below
 xr4 u1 d3 vss rhigh w=0.5u l={r4*weff/rsh} b=0
-* 2.62 Mohm: u1 tap at 0.3 / 0.9 of out
+* 4.92 Mohm: u1 tap at 0.3 / 0.66 of out
 xc4 u1 d3 cap_cmim w={a4} l={a4}
-* 7.9 pF: tau over r4 plus the substrate charge below
+* 4.2 pF: tau over r4 plus the substrate charge below
 xr5 d2 u1 vss rhigh w=0.5u l={r5*weff/rsh} b=0
-* 2.82 Mohm: d2 tap at 0.3 / 0.65 of out
+* 0.82 Mohm: d2 tap at 0.3 / 0.61 of out
 xc5 d2 u1 cap_cmim w={a5} l={a5}
-* 7.6 pF: tau over r5 plus the substrate charge below
+* 26.7 pF: tau over r5 plus the substrate charge below
 xr6 out d2 vss rhigh w=0.5u l={r6*weff/rsh} b=0
-* 11.85 Mohm: brings the string to 22 Mohm, 0.45% of the load current
+* 11.18 Mohm: brings the string to 22 Mohm, 0.45% of the load current
 xc6 out d2 cap_cmim w={a6} l={a6}
-* 2.0 pF: tau over r6 plus the substrate charge below
+* 2.2 pF: tau over r6 plus the substrate charge below
 
 * up multiplexer
-xsu1 u1 sel_up1 tap_up vss sg13_lv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* 0.5u/0.5u: tens of kohm on, a few ns into the comparator gate
-xsu2 u2 sel_up2 tap_up vss sg13_lv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* 0.5u/0.5u: same as xsu1
-xsu3 u3 sel_up3 tap_up vss sg13_lv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* 0.5u/0.5u: same as xsu1
+xsu1 u1 sel_up1 tap_up vss sg13_lv_nmos w=0.15u l=2u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u/2u: under 1 Mohm on, a few ns into the comparator gate; off, under 0.1 nA between taps at 85 C
+xsu2 u2 sel_up2 tap_up vss sg13_lv_nmos w=0.15u l=2u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u/2u: same as xsu1
+xsu3 u3 sel_up3 tap_up vss sg13_lv_nmos w=0.15u l=2u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u/2u: same as xsu1
 xrestu tap_up tap_up vss vss sg13_hv_nmos w=0.3u l=10u as=0.14p ad=0.14p ps=1.56u pd=1.56u
 * 0.3u/10u thick oxide: holds tap_up with no select high, under 0.1 nA at 0.3 V and 85 C
 
@@ -75,17 +75,15 @@ xor3 any sel_dn2 sel_dn3 any sg13_lv_pmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.
 * 0.3u: passes sel_dn3 when sel_dn2 is low
 
 * down multiplexer
-xcas d2 any d2_low vss sg13_lv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* 0.5u/0.5u: same as xsu1; holds d2_low a threshold below the rail at count 3
-xsd2 d2_low sel_dn2 tap_dn vss sg13_lv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* 0.5u/0.5u: same as xsu1
-xsd3 d3 sel_dn3 tap_dn vss sg13_lv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* 0.5u/0.5u: same as xsu1
+xcas d2 any d2_low vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* 1u/0.45u thick oxide: d2_low floats at count 3 and creeps above the gate less one threshold, so the higher threshold keeps it under 1.1 V
+xsd2 d2_low sel_dn2 tap_dn vss sg13_lv_nmos w=0.15u l=2u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u/2u: same as xsu1
+xsd3 d3 sel_dn3 tap_dn vss sg13_lv_nmos w=0.15u l=2u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u/2u: same as xsu1
 * at count 1 sel_up1 lifts tap_dn a threshold below the rail, so the down comparator reads not below
-xlift sel_up1 sel_up1 tap_dn vss sg13_lv_nmos w=0.15u l=1u as=0.07p ad=0.07p ps=1.26u pd=1.26u
-* 0.15u/1u: long enough that its off leakage into d3 stays in the pA range
-xrestd1 tap_dn tap_dn rest_dn vss sg13_hv_nmos w=0.3u l=10u as=0.14p ad=0.14p ps=1.56u pd=1.56u
-* 0.3u/10u thick oxide, two in series: holds tap_dn with no rail yet stays off with d3 at 0.75 V
-xrestd2 rest_dn rest_dn vss vss sg13_hv_nmos w=0.3u l=10u as=0.14p ad=0.14p ps=1.56u pd=1.56u
-* 0.3u/10u: same as xrestd1
+xlift1 sel_up1 sel_up1 lift vss sg13_lv_nmos w=0.15u l=2u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u/2u, two in series: off, the stack keeps leakage out of d2 and d3 under 0.1 nA at 85 C
+xlift2 lift sel_up1 tap_dn vss sg13_lv_nmos w=0.15u l=2u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u/2u: same as xlift1
 .ends

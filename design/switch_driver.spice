@@ -47,6 +47,6 @@ XMr1 pump1 pump2 gate gate sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 XMr2 pump2 pump1 gate gate sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bleed
-* 1 um: off-state leakage returns the gate to the source node once the clock stops
+* 1 um: its off-state leakage is the only discharge path once the clock stops, and takes milliseconds
 XMl gate source source vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends switch_driver

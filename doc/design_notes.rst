@@ -22,3 +22,53 @@ Controller reset missed at time zero
 ------------------------------------
 
 Under d_cosim the controller showed count 1 for the first 125 ns. The reset was already low before Icarus started its processes, so the `negedge rst_n` event never came. The reset now reaches the flip-flops through a net `reset = ~rst_n` with `posedge reset`, and the up latch is held set during reset. Count 3 appears 1.7 ns into the run.
+
+Divider taps above a third of the output
+----------------------------------------
+
+The single-string divider puts the D2 tap at 0.49 of the output, about 1.7 V at 3.5 V, so its multiplexer switch would see more than 1.32 V. A separate D2 string with a clamp was tried first, but the clamp's stored charge made D2 read low for about 20 us after count 3, enough for a false removal. The D2 tap now reaches its switch through a thick-oxide cascode whose gate is at the rail whenever sel_dn2 or sel_dn3 is high. A thin-oxide cascode had let its floating source creep to 1.42 V at fast_hot.
+
+Down tap at count 1
+-------------------
+
+Tying tap_dn to the out/3 tap at count 1 reads below vref whenever the output is under 0.9 V, so the down comparator would ask for a removal that the controller can only ignore. At count 1, sel_up1 now lifts tap_dn towards the rail through a two-device stack.
+
+Divider compensation and the rhigh substrate capacitance
+-------------------------------------------------------
+
+Capacitors in inverse ratio to the segment resistances alone left the taps off by tens of percent after a step, because the kit models the rhigh's capacitance to substrate (about 16 fF per MOhm at each end). Each capacitor now also carries the substrate and tap charge below it, c = (tau + R q) / r.
+
+Leakage between taps at fast_hot
+--------------------------------
+
+A pull-down on tap_dn drew current from the D3 tap and moved U3 by -7.6% at fast_hot, and wide multiplexer switches leaked nanoamperes between taps. The pull-down was removed, the count-1 lift became a two-device stack, and the multiplexer switches are 0.15/2 um.
+
+Power-on reset detector
+-----------------------
+
+The first detector used thin-oxide thresholds, which were too low and spread too widely, and its leak device drew 4.6 to 24 uA. At fast_hot a second version latched as released at about 0.05 V of rail, because leakage settled the loop through the latch the wrong way. The detector is now a thick-oxide NMOS on a divider at 0.78 of the rail. Its trip node starts low and only the mirror current lifts it, and the inverters are sized PMOS-strong so their power-up state holds from about 0.1 V. Once released, the divider and detector are switched off.
+
+Upper stage that never started
+------------------------------
+
+A stage brought in by opening its bypass starts with top equal to bot, so isolation switches gated only by top and bot stay off and the stage gets no RF. In a count-2 run from rest the load then pulled n2 about 0.27 V below n1 through the body diodes. Each switched stage now has a second switch_driver on `on`, riding on bot, that drives a 4 um NMOS beside each isolation switch. It drops out with reset, clock or rail, and then the stage-held isolation gates keep an active stage connected.
+
+Precharge lost at t=0
+---------------------
+
+The kit's cap_cmim has an internal node behind 55 mOhm, so an .ic on a storage node alone was pulled back at t=0 and the output started at -1.7 V. Every bench now sets the inner plates of the storage capacitors as well.
+
+Match centred off resonance
+---------------------------
+
+The first match (120 nH a side) resonated the estimated input capacitance, not the 0.174 pF measured at count 2. With 87 nH and a 0.13 pF trim, the output at -13 dBm rose from 1.085 to 1.278 V and count 3 at -8 dBm reached 29% PCE.
+
+Shunt too strong
+----------------
+
+The first stage shunt at 6 um sank 1.36 mA, far past the rectifier current it must hold. At 2.5 um it sinks 0.50 mA.
+
+Thresholds from the first tables
+--------------------------------
+
+The plan's thresholds (U1 0.9 V, U2 2.1 V, D2 0.65 V, D3 1.4 V) put two stable counts at -13 and -8 dBm once the core's outputs were known (count 1 at -13 dBm settles near 0.8 V, below U1, and count 2 at -8 dBm at 1.75 V, below U2). They were replaced by U1 0.66 V, U2 1.5 V, D2 0.61 V and D3 1.3 V, so that at -18, -13, -8 and -3 dBm the count below settles above its up threshold and the count above below its down threshold, each by about 10%.
