@@ -1,7 +1,7 @@
 function: stage count over input steps of -18, -8 and -18 dbm
 .include $ROOT/benches/fixture.spice
 
-.param p_rest=-18 p_high=-8 t_up=10u t_down=22u t_edge=1n
+.param p_rest=-18 p_high=-8 t_up=16u t_down=28u t_edge=1n
 
 * input power steps
 venvelope envelope 0 pwl(0 {side_amplitude(p_rest)} {t_up} {side_amplitude(p_rest)}
@@ -18,11 +18,11 @@ vdd vdd 0 pwl(0 0 0.5u {vdd})
 .control
 set num_threads=1
 save v(vout) v(xh.on2) v(xh.on3)
-tran 10n 34u
+tran 10n 40u 0 40p
 linearize v(vout) v(xh.on2) v(xh.on3)
 wrdata counts.txt v(xh.on2) v(xh.on3)
-echo "vout_rest_v = $&v(vout)[999]"
-echo "vout_high_v = $&v(vout)[2199]"
-echo "vout_back_v = $&v(vout)[3399]"
+echo "vout_rest_v = $&v(vout)[1599]"
+echo "vout_high_v = $&v(vout)[2799]"
+echo "vout_back_v = $&v(vout)[3999]"
 .endc
 .end

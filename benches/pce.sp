@@ -2,7 +2,7 @@ pce: load power over available power, closed loop at one input level
 .include $ROOT/benches/fixture.spice
 
 .param pin_dbm=-8
-.func output_guess(p) {min(sqrt(0.27 * 1e-3 * pow(10, p / 10) * 100e3), 3.3)}
+.func output_guess(p) {min(sqrt(0.27 * 1e-3 * pow(10, p / 10) * 100e3), 3.0)}
 
 venvelope envelope 0 {side_amplitude(pin_dbm)}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
@@ -16,7 +16,7 @@ vdd vdd 0 pwl(0 0 0.5u {vdd})
 .control
 set num_threads=1
 save v(vout) v(xh.on2) v(xh.on3)
-tran 10n 12u 11u
+tran 10n 10u 9u 40p
 wrdata output.txt v(vout)
 let last = length(v(vout)) - 1
 let count = 1 + (v(xh.on2)[last] gt 0.5) + (v(xh.on3)[last] gt 0.5)

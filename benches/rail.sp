@@ -12,7 +12,7 @@ set num_threads=1
 save i(vdd) v(xh.on2) v(xh.on3)
 
 * average over the last eight clock cycles, after the loop has reached count 1
-tran 1n 14u 12u
+tran 1n 14u 12u 40p
 let charge = integ(-i(vdd))
 let last = length(charge) - 1
 let idd = charge[last] / (time[last] - time[0])
