@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/stage_count.vvp
 
-.PHONY: all rtl run test unit probes check-probes signoff sim clean
+.PHONY: all rtl run test unit probes check-probes signoff sim recorded clean
 
 all: rtl
 
@@ -33,6 +33,16 @@ signoff: rtl
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 test: rtl check-probes unit signoff
+
+# block runs recorded in the design review
+RECORDED := signoff sim benches/recorded.toml
+recorded: rtl
+	$(RECORDED) core_count --corner tt --at count=1,2,3 --at pin_dbm=-18,-13,-8,-3
+	$(RECORDED) core_admittance --corner tt
+	$(RECORDED) bypass_drop --corner slow_cold,fast_hot
+	$(RECORDED) divider_step --corner tt,slow_cold,fast_hot
+	$(RECORDED) u3_trip --corner tt --samples 30
+	$(RECORDED) cosim_check --corner tt,slow_cold,fast_hot
 
 clean:
 	rm -rf build

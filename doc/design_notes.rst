@@ -72,3 +72,13 @@ Thresholds from the first tables
 --------------------------------
 
 The plan's thresholds (U1 0.9 V, U2 2.1 V, D2 0.65 V, D3 1.4 V) put two stable counts at -13 and -8 dBm once the core's outputs were known (count 1 at -13 dBm settles near 0.8 V, below U1, and count 2 at -8 dBm at 1.75 V, below U2). They were replaced by U1 0.66 V, U2 1.5 V, D2 0.61 V and D3 1.3 V, so that at -18, -13, -8 and -3 dBm the count below settles above its up threshold and the count above below its down threshold, each by about 10%.
+
+Gear integration damping the RF drive
+-------------------------------------
+
+At reltol=1e-3 with no step limit, ngspice took about 13 steps per RF period, and gear integration damped the 915 MHz drive enough to read the output 45% low (1.18 V against 2.15 V for count 3 at -8 dBm on the core alone). The closed-loop harvester then settled one count low at -8 dBm and at -13 dBm. Trapezoidal integration with steps of 40 ps or less gives 2.16 V on the same run, within 0.5% of a reltol=1e-4 gear run at 20 ps, at about a third of its CPU time. Every whole-circuit bench now runs that way.
+
+Time steps cut by the d_cosim bridges
+-------------------------------------
+
+With XSPICE devices in the circuit, ngspice lowers trtol from 7 to 1, which doubled the number of time points of the whole circuit (19470 against 9660 over its first 0.3 us at typical). The configuration sets `xtrtol` back to 7, the analog default.
