@@ -21,8 +21,11 @@ save v(vout) v(xh.on2) v(xh.on3)
 tran 10n 40u 0 40p
 linearize v(vout) v(xh.on2) v(xh.on3)
 wrdata counts.txt v(xh.on2) v(xh.on3)
-echo "vout_rest_v = $&v(vout)[1599]"
-echo "vout_high_v = $&v(vout)[2799]"
-echo "vout_back_v = $&v(vout)[3999]"
+let vout_rest = v(vout)[1599]
+let vout_high = v(vout)[2799]
+let vout_back = v(vout)[3999]
+echo "vout_rest_v = $&vout_rest"
+echo "vout_high_v = $&vout_high"
+echo "vout_back_v = $&vout_back"
 .endc
 .end
