@@ -82,3 +82,8 @@ Time steps cut by the d_cosim bridges
 -------------------------------------
 
 With XSPICE devices in the circuit, ngspice lowers trtol from 7 to 1, which doubled the number of time points of the whole circuit (19470 against 9660 over its first 0.3 us at typical). The configuration sets `xtrtol` back to 7, the analog default.
+
+Stress transient stopped before the -3 dBm step
+-----------------------------------------------
+
+Not fixed yet. Under trapezoidal integration the stress bench's first transient stops with "timestep too small" on the rail source's branch near 8.1 us at every corner, while the loop is removing stages at -20 dBm. The other whole-circuit benches, which use the same settings, finish. The partial record already shows two overstressed devices (pending list), so the bench and both circuits are the next items.

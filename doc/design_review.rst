@@ -29,7 +29,7 @@ First review
      - A three-device clamp stack from the output regulating at 3.4 V puts 1.45 to 1.85 V across its top device.
      - fatal
      - One shunt across each stage, each driven from its own stage, so no shunt device spans more than one stage.
-     - The ``stress`` row probes every MOS of the harvester, shunts, drivers and standard cells included (229 devices). Its figure is in the results table.
+     - The ``stress`` row probes every MOS of the harvester, shunts, drivers and standard cells included (229 devices). In the CI run its transient stopped with 'timestep too small' near 8.1 us at every corner, before the -3 dBm step, so the row has no figure yet and is pending. The partial record reached 1.42 V at typical and 3.35 V at fast_hot.
    * - 4
      - At count 1 every node above stage 1 sits at the output, so a driver supplied only from the stage nodes has no gate drive, and at slow_cold the bypasses are only partly on.
      - serious
@@ -69,7 +69,7 @@ First review
      - A stress bench that passes through -8 dBm never meets -3 dBm at count 1.
      - serious
      - The stress bench steps from -20 to -3 dBm directly, then back, then to -8 dBm.
-     - The ``stress`` bench steps -20, -3, -20 and -8 dBm, and then runs -3 dBm with the clock stopped.
+     - The ``stress`` bench steps -20, -3, -20 and -8 dBm, and then runs -3 dBm with the clock stopped. Its first transient does not finish yet (see finding 3).
    * - 12
      - Ten to twelve flip-flops at 4 MHz take about 1 uA, against a 1.0 uA line for the controller.
      - minor
@@ -92,7 +92,7 @@ Second review
      - In reset, or before the clock starts, every switch was open, so stages 2 and 3 got no RF and stage 1 alone, unloaded, charged past 1.32 V at -3 dBm.
      - serious
      - Isolation switches are held closed by their own stage nodes and need no clock or rail. Only the bypasses are normally open, so reset and a stopped clock give three active stages.
-     - Isolation switches are transmission gates gated by their stage's top and bottom nodes, and the bypasses open without clock. The ``stress`` bench runs -3 dBm with the clock stopped at every corner, which is the switch state of reset too; a run with reset held was not made separately.
+     - Isolation switches are transmission gates gated by their stage's top and bottom nodes, and the bypasses open without clock. The ``stress`` bench has a -3 dBm run with the clock stopped at every corner, which is the switch state of reset too, but it follows the first transient, which does not finish yet. A run with reset held was not made separately.
    * - 14
      - The shunt pulls the output back below U(n) within about 60 ns, so a 4 MHz synchroniser samples the up signal about once in eleven periods, and settling can be late or missed.
      - serious

@@ -24,19 +24,21 @@ def main(argv=None):
     except OSError as error:
         sys.exit(f"results_table: {error}")
 
-    print("| row | limit | figure | where | source | run |")
-    print("|---|---|---|---|---|---|")
+    print("| row | limit | figure | status | where | source | run |")
+    print("|---|---|---|---|---|---|---|")
     for row in rows:
         limit = (f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}") + f" {row['unit']}"
         if row.get("stretch"):
             limit += " (stretch)"
         records = [r for r in figures.get(row["name"], []) if r["value"] not in ("", "nan")]
         if not records:
-            print(f"| {row['name']} | {limit} | not measured | | | see signoff/pending |")
+            print(f"| {row['name']} | {limit} | not measured | open | | | see signoff/pending |")
             continue
         pick = min if "min" in row else max
         worst = pick(records, key=lambda r: float(r["value"]))
-        print(f"| {row['name']} | {limit} | {float(worst['value']):.4g} | {worst['where']} | {worst['netlist']} | {args.run} |")
+        value = float(worst["value"])
+        met = value >= row["min"] if "min" in row else value <= row["max"]
+        print(f"| {row['name']} | {limit} | {value:.4g} | {'met' if met else 'missed'} | {worst['where']} | {worst['netlist']} | {args.run} |")
 
 
 if __name__ == "__main__":
