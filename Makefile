@@ -2,7 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/stage_count.vvp
 
-.PHONY: all rtl run test unit probes check-probes signoff sim recorded clean
+STRESS_DECKS := benches/stress.sp benches/rail_down.sp benches/rail_ramp.sp
+
+.PHONY: all rtl run test unit probes check-probes signoff sim recorded crossings clean
 
 all: rtl
 
@@ -13,10 +15,10 @@ $(VVP): rtl/stage_count.sv
 	iverilog -g2012 -o $@ $<
 
 probes:
-	$(PYTHON) benches/gen_stress.py
+	@set -e; for deck in $(STRESS_DECKS); do $(PYTHON) benches/gen_stress.py --deck $$deck; done
 
 check-probes:
-	$(PYTHON) benches/gen_stress.py --check
+	@set -e; for deck in $(STRESS_DECKS); do $(PYTHON) benches/gen_stress.py --check --deck $$deck; done
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +43,8 @@ recorded: rtl
 	$(RECORDED) core_admittance --corner tt
 	$(RECORDED) bypass_drop --corner slow_cold,fast_hot
 	$(RECORDED) divider_step --corner tt,slow_cold,fast_hot
+	$(RECORDED) divider_stress --corner tt,slow_cold,fast_hot
+	$(RECORDED) divider_rail_down --corner tt
 	$(RECORDED) u3_trip --corner tt --samples 30
 	$(RECORDED) cosim_check --corner tt,slow_cold,fast_hot
 

@@ -1,6 +1,6 @@
 bypass switch drop at count 1 and open-switch leakage at count 3
 .param freq=915e6
-.param lmatch=87n
+.param lmatch=72n
 .param rloss={2*3.14159265*freq*lmatch/30}
 .param level=-20
 .param pin={1e-3*pwr(10, level/10)}
@@ -20,33 +20,39 @@ rlp bp rfp {rloss}
 rln bn rfn {rloss}
 
 * supplies
-vddc vddc 0 {vdd}
 vddl vddl 0 {vdd}
 
 * count 1 through kit cells
-vlow low_src 0 0
-rlow low_src low_in 1k
-xbuf2 on2 low_in vddl 0 sg13g2_buf_1
-xbuf3 on3 low_in vddl 0 sg13g2_buf_1
-xbufsh shunt low_in vddl 0 sg13g2_buf_1
 vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 124n 250n)
 rclk clk_src clk_in 1k
-xbufclk clk clk_in vddl 0 sg13g2_buf_1
+xclkn clkn clk_in vddl 0 sg13g2_inv_1
+xclkp clkp clkn vddl 0 sg13g2_inv_1
+xiby2a by2_a clkn vddl 0 sg13g2_inv_1
+xiby2b by2_b clkp vddl 0 sg13g2_inv_1
+xiby3a by3_a clkn vddl 0 sg13g2_inv_1
+xiby3b by3_b clkp vddl 0 sg13g2_inv_1
+vhigh high_src 0 {vdd}
+rhi high_src high_in 1k
+xion2a on2_a high_in vddl 0 sg13g2_inv_1
+xion2b on2_b high_in vddl 0 sg13g2_inv_1
+xion3a on3_a high_in vddl 0 sg13g2_inv_1
+xion3b on3_b high_in vddl 0 sg13g2_inv_1
+vlow low_src 0 0
+rlow low_src low_in 1k
+xbufsh shunt low_in vddl 0 sg13g2_buf_1
 
 * core and load
-xcore rfp rfn vout n1 n2 shunt on2 on3 clk vddc 0 rectifier_core
+xcore rfp rfn vout n1 n2 shunt on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b 0 rectifier_core
 rload vout 0 100k
 .ic v(n1)={vstart} v(n2)={vstart} v(vout)={vstart}
 .ic v(xcore.xcs1.1)={vstart} v(xcore.xcs2.1)={vstart} v(xcore.xcs3.1)={vstart}
 
 * stage 3 switches alone, held open at a count-3 operating point
+* The count-1 phases serve reversed, so the running pair holds this stage active.
 vtop3 top3 0 3.4
 vbot3 bot3 0 2.25
 vcasc3 casc3 0 1.1
-vhigh high_src 0 {vdd}
-rhigh high_src high_in 1k
-xbufon on_open high_in vddl 0 sg13g2_buf_1
-xopen rf_idle rf_idle xa_open xb_open top3 bot3 casc3 on_open shunt clk vddl 0 stage_switches
+xopen rf_idle rf_idle xa_open xb_open top3 bot3 casc3 shunt by3_a by3_b on3_a on3_b 0 stage_switches
 rrf rf_idle 0 50
 xstage_open xa_open xb_open bot3 top3 0 ccdd_stage_high
 
@@ -65,8 +71,8 @@ echo "leak3_na = $&leak3_na"
 set low2 = "$&d2a"
 set low3 = "$&d3a"
 set lowv = "$&va"
-alterparam level=-14
-alterparam vstart=0.9
+alterparam level=-15
+alterparam vstart=0.66
 reset
 save v(vout) v(n1) v(n2)
 tran 20p 2u 0 20p uic

@@ -1,5 +1,4 @@
 comparator trip points through the divider source impedance
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 vref inn 0 {vref}
@@ -9,7 +8,8 @@ vramp ramp 0 pwl(0 {vref-0.03} 40u {vref+0.03} 80u {vref-0.03})
 rth ramp inp 2.0meg
 cth ramp inp 0.5p
 
-xc inp inn vdd 0 outp comparator
+xbias vdd 0 bias comparator_bias
+xc inp inn bias vdd 0 outp comparator
 xload y outp vdd 0 sg13g2_inv_1
 
 .control

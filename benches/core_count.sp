@@ -6,7 +6,7 @@ rectifier core at a fixed stage count
 .param pin={1e-3*pwr(10, level/10)}
 .param amp={sqrt(800*pin)/2}
 .param freq=915e6
-.param lmatch=87n
+.param lmatch=72n
 .param rloss={2*3.14159265*freq*lmatch/30}
 .param vguess={sqrt(pin*0.3*1e5)}
 .param vtrip=10
@@ -25,19 +25,37 @@ rlp bp rfp {rloss}
 rln bn rfn {rloss}
 
 * supplies
-vddc vddc 0 {vdd}
 vddl vddl 0 {vdd}
 
-* logic inputs through kit cells
-von2 on2_src 0 {stages >= 2 ? vdd : 0}
-von3 on3_src 0 {stages >= 3 ? vdd : 0}
-ron2 on2_src on2_in 1k
-ron3 on3_src on3_in 1k
-xbuf2 on2 on2_in vddl 0 sg13g2_buf_1
-xbuf3 on3 on3_in vddl 0 sg13g2_buf_1
+* pump phases through kit cells
 vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 124n 250n)
 rclk clk_src clk_in 1k
-xbufclk clk clk_in vddl 0 sg13g2_buf_1
+xclkn clkn clk_in vddl 0 sg13g2_inv_1
+xclkp clkp clkn vddl 0 sg13g2_inv_1
+von2 en_on2_src 0 {stages >= 2 ? vdd : 0}
+vby2 en_by2_src 0 {stages >= 2 ? 0 : vdd}
+von3 en_on3_src 0 {stages >= 3 ? vdd : 0}
+vby3 en_by3_src 0 {stages >= 3 ? 0 : vdd}
+ron2 en_on2_src en_on2 1k
+rby2 en_by2_src en_by2 1k
+ron3 en_on3_src en_on3 1k
+rby3 en_by3_src en_by3 1k
+xnon2a non2a en_on2 clkp vddl 0 sg13g2_nand2_1
+xnon2b non2b en_on2 clkn vddl 0 sg13g2_nand2_1
+xnby2a nby2a en_by2 clkp vddl 0 sg13g2_nand2_1
+xnby2b nby2b en_by2 clkn vddl 0 sg13g2_nand2_1
+xnon3a non3a en_on3 clkp vddl 0 sg13g2_nand2_1
+xnon3b non3b en_on3 clkn vddl 0 sg13g2_nand2_1
+xnby3a nby3a en_by3 clkp vddl 0 sg13g2_nand2_1
+xnby3b nby3b en_by3 clkn vddl 0 sg13g2_nand2_1
+xion2a on2_a non2a vddl 0 sg13g2_inv_1
+xion2b on2_b non2b vddl 0 sg13g2_inv_1
+xiby2a by2_a nby2a vddl 0 sg13g2_inv_1
+xiby2b by2_b nby2b vddl 0 sg13g2_inv_1
+xion3a on3_a non3a vddl 0 sg13g2_inv_1
+xion3b on3_b non3b vddl 0 sg13g2_inv_1
+xiby3a by3_a nby3a vddl 0 sg13g2_inv_1
+xiby3b by3_b nby3b vddl 0 sg13g2_inv_1
 
 * shunt from a divider into a kit cell, tripping near vtrip
 rtop vout tap {10meg*(1-0.55/vtrip)}
@@ -45,7 +63,7 @@ rbot tap 0 {10meg*0.55/vtrip}
 xbufsh shunt tap vddl 0 sg13g2_buf_1
 
 * core and load
-xcore rfp rfn vout n1 n2 shunt on2 on3 clk vddc 0 rectifier_core
+xcore rfp rfn vout n1 n2 shunt on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b 0 rectifier_core
 rload vout 0 100k
 
 .param v1={stages == 1 ? vguess : vguess/stages}
@@ -57,17 +75,24 @@ rload vout 0 100k
 
 .control
 set num_threads=1
-save v(vout) v(n1) v(n2) i(vddc)
+save v(vout) v(n1) v(n2) i(vddl)
 tran 20p 3u 0 20p uic
 meas tran vout_v avg v(vout) from=2.8u to=3u
-meas tran idd avg i(vddc) from=2.8u to=3u
+meas tran idd avg i(vddl) from=2.8u to=3u
 meas tran vstart avg v(vout) from=2.6u to=2.8u
+meas tran n1_v avg v(n1) from=2.8u to=3u
+meas tran n2_v avg v(n2) from=2.8u to=3u
 let vsqv = v(vout)*v(vout)
 meas tran vsq avg vsqv from=2.8u to=3u
 let pce_pct = 100*vsq/1e5/pin
 let idd_ua = -1e6*idd
 let drift_mv = 1e3*(vout_v - vstart)
+let stage2_v = n2_v - n1_v
+let stage3_v = vout_v - n2_v
 echo "vout_v = $&vout_v"
+echo "stage1_v = $&n1_v"
+echo "stage2_v = $&stage2_v"
+echo "stage3_v = $&stage3_v"
 echo "pce_pct = $&pce_pct"
 echo "idd_ua = $&idd_ua"
 echo "drift_mv = $&drift_mv"

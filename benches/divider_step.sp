@@ -1,19 +1,18 @@
 divider step response and dc ratio at each threshold
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 vref ref 0 {vref}
 
 * up steps from 0.7 to 1.05 of the threshold, down steps from 1.5 to 0.95
-vout1 drive1 0 dc 0.63 pwl(0 0.63 1u 0.63 1.005u 0.945)
+vout1 drive1 0 dc 0.462 pwl(0 0.462 1u 0.462 1.005u 0.693)
 rout1 drive1 out1 1k
-vout2 drive2 0 dc 1.47 pwl(0 1.47 1u 1.47 1.005u 2.205)
+vout2 drive2 0 dc 1.05 pwl(0 1.05 1u 1.05 1.005u 1.575)
 rout2 drive2 out2 1k
 vout3 drive3 0 dc 2.345 pwl(0 2.345 1u 2.345 1.005u 3.5)
 rout3 drive3 out3 1k
-vout4 drive4 0 dc 0.975 pwl(0 0.975 1u 0.975 1.005u 0.6175)
+vout4 drive4 0 dc 0.915 pwl(0 0.915 1u 0.915 1.005u 0.5795)
 rout4 drive4 out4 1k
-vout5 drive5 0 dc 2.1 pwl(0 2.1 1u 2.1 1.005u 1.33)
+vout5 drive5 0 dc 1.95 pwl(0 1.95 1u 1.95 1.005u 1.235)
 rout5 drive5 out5 1k
 
 * select levels through standard cells
@@ -30,16 +29,28 @@ xd2 out2 0 sel_lo sel_hi sel_lo sel_hi sel_lo up2 dn2 sense_divider
 xd3 out3 0 sel_lo sel_lo sel_hi sel_lo sel_hi up3 dn3 sense_divider
 xd4 out4 0 sel_lo sel_hi sel_lo sel_hi sel_lo up4 dn4 sense_divider
 xd5 out5 0 sel_lo sel_lo sel_hi sel_lo sel_hi up5 dn5 sense_divider
-xcu1 up1 ref vdd 0 cu1 comparator
-xcd1 ref dn1 vdd 0 cd1 comparator
-xcu2 up2 ref vdd 0 cu2 comparator
-xcd2 ref dn2 vdd 0 cd2 comparator
-xcu3 up3 ref vdd 0 cu3 comparator
-xcd3 ref dn3 vdd 0 cd3 comparator
-xcu4 up4 ref vdd 0 cu4 comparator
-xcd4 ref dn4 vdd 0 cd4 comparator
-xcu5 up5 ref vdd 0 cu5 comparator
-xcd5 ref dn5 vdd 0 cd5 comparator
+xb1 vdd 0 bias1 comparator_bias
+xcu1 up1 ref bias1 vdd 0 cu1 comparator
+xcd1 ref dn1 bias1 vdd 0 cd1 comparator
+xb2 vdd 0 bias2 comparator_bias
+xcu2 up2 ref bias2 vdd 0 cu2 comparator
+xcd2 ref dn2 bias2 vdd 0 cd2 comparator
+xb3 vdd 0 bias3 comparator_bias
+xcu3 up3 ref bias3 vdd 0 cu3 comparator
+xcd3 ref dn3 bias3 vdd 0 cd3 comparator
+xb4 vdd 0 bias4 comparator_bias
+xcu4 up4 ref bias4 vdd 0 cu4 comparator
+xcd4 ref dn4 bias4 vdd 0 cd4 comparator
+xb5 vdd 0 bias5 comparator_bias
+xcu5 up5 ref bias5 vdd 0 cu5 comparator
+xcd5 ref dn5 bias5 vdd 0 cd5 comparator
+
+* the bias core also has a zero-current dc solution, so the operating point is pointed at the running one
+.nodeset v(bias1)={vdd-0.45} v(xb1.bias_n)=0.25
+.nodeset v(bias2)={vdd-0.45} v(xb2.bias_n)=0.25
+.nodeset v(bias3)={vdd-0.45} v(xb3.bias_n)=0.25
+.nodeset v(bias4)={vdd-0.45} v(xb4.bias_n)=0.25
+.nodeset v(bias5)={vdd-0.45} v(xb5.bias_n)=0.25
 
 .control
 set num_threads=1
@@ -47,30 +58,30 @@ save out1 out2 out3 out4 out5 up1 up2 up3 dn4 dn5
 
 * dc ratio 5% past each threshold, where the comparator is settled, and the settled tap after each step
 * each sweep walks from the starting level in ten steps, which the solver needs at ss and -40 C
-dc vout1 0.63 0.945 0.0315
+dc vout1 0.462 0.693 0.0231
 let fin = v(up1)[10]
 set fin_1 = "$&fin"
-let err = 100*(v(up1)[10]/v(out1)[10]*0.9/0.3 - 1)
+let err = 100*(v(up1)[10]/v(out1)[10]*0.66/0.3 - 1)
 set err_u1 = "$&err"
-dc vout2 1.47 2.205 0.0735
+dc vout2 1.05 1.575 0.0525
 let fin = v(up2)[10]
 set fin_2 = "$&fin"
-let err = 100*(v(up2)[10]/v(out2)[10]*2.1/0.3 - 1)
+let err = 100*(v(up2)[10]/v(out2)[10]*1.5/0.3 - 1)
 set err_u2 = "$&err"
 dc vout3 2.345 3.5 0.1155
 let fin = v(up3)[10]
 set fin_3 = "$&fin"
-let err = 100*(v(up3)[10]/v(out3)[10]*3.35/0.3 - 1)
+let err = 100*(v(up3)[10]/v(out3)[10]*3.326/0.3 - 1)
 set err_u3 = "$&err"
-dc vout4 0.975 0.6175 -0.03575
+dc vout4 0.915 0.5795 -0.03355
 let fin = v(dn4)[10]
 set fin_4 = "$&fin"
-let err = 100*(v(dn4)[10]/v(out4)[10]*0.65/0.3 - 1)
+let err = 100*(v(dn4)[10]/v(out4)[10]*0.61/0.3 - 1)
 set err_d2 = "$&err"
-dc vout5 2.1 1.33 -0.077
+dc vout5 1.95 1.235 -0.0715
 let fin = v(dn5)[10]
 set fin_5 = "$&fin"
-let err = 100*(v(dn5)[10]/v(out5)[10]*1.4/0.3 - 1)
+let err = 100*(v(dn5)[10]/v(out5)[10]*1.3/0.3 - 1)
 set err_d3 = "$&err"
 
 * step response

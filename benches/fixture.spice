@@ -4,7 +4,7 @@
 
 * per-side source amplitude for an available power in dbm, 100 ohm differential source
 .func side_amplitude(p) {sqrt(0.8 * pow(10, p / 10)) / 2}
-.param lmatch=87n
+.param lmatch=72n
 
 * differential source, 50 ohm a side, through the match inductors (q of 30)
 vcarrier carrier 0 sin(0 1 915meg)
@@ -21,7 +21,5 @@ rminus_q minus_q rfn {2 * 3.14159265 * 915e6 * lmatch / 30}
 xh rfp rfn vout vdd 0 vref clk harvester
 rload vout 0 100k
 
-* reference and 4 mhz clock with real edges
+* reference
 vref vref 0 {vref}
-vclock clock 0 pulse(0 {vdd} 125n 2n 2n 123n 250n)
-rclock clock clk 1k

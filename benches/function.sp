@@ -1,7 +1,8 @@
 function: stage count over input steps of -18, -8 and -18 dbm
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/clock.spice
 
-.param p_rest=-18 p_high=-8 t_up=16u t_down=28u t_edge=1n
+.param p_rest=-18 p_high=-8 t_up=13u t_down=25u t_edge=1n
 
 * input power steps
 venvelope envelope 0 pwl(0 {side_amplitude(p_rest)} {t_up} {side_amplitude(p_rest)}
@@ -17,13 +18,17 @@ vdd vdd 0 pwl(0 0 0.5u {vdd})
 
 .control
 set num_threads=1
-save v(vout) v(xh.on2) v(xh.on3)
-tran 10n 40u 0 40p
-linearize v(vout) v(xh.on2) v(xh.on3)
-wrdata counts.txt v(xh.on2) v(xh.on3)
-let vout_rest = v(vout)[1599]
-let vout_high = v(vout)[2799]
-let vout_back = v(vout)[3999]
+save v(vout) v(vdd) v(xh.sel_up1) v(xh.sel_up3)
+tran 10n 37u 0 40p
+linearize v(vout) v(vdd) v(xh.sel_up1) v(xh.sel_up3)
+
+* stage_on[2] is the complement of the count-1 select
+let on2 = v(vdd) - v(xh.sel_up1)
+let on3 = v(xh.sel_up3)
+wrdata counts.txt on2 on3
+let vout_rest = v(vout)[1299]
+let vout_high = v(vout)[2499]
+let vout_back = v(vout)[3699]
 echo "vout_rest_v = $&vout_rest"
 echo "vout_high_v = $&vout_high"
 echo "vout_back_v = $&vout_back"

@@ -85,6 +85,8 @@ def check(lines, expression, limit, label):
     lines.append(f"if probe gt ${limit}")
     lines.append(f'  set {limit} = "$&probe"')
     lines.append(f"  set {limit}_at = {label}")
+    lines.append(f"  let instant = 1e6 * vecmax(time * ({expression} ge probe))")
+    lines.append(f'  set {limit}_time = "$&instant"')
     lines.append("end")
 
 

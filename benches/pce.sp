@@ -1,25 +1,28 @@
 pce: load power over available power, closed loop at one input level
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/clock.spice
 
 .param pin_dbm=-8
-.func output_guess(p) {min(sqrt(0.27 * 1e-3 * pow(10, p / 10) * 100e3), 3.0)}
+* 32% into 100 kohm, held at 3.25 V where count 3 meets its shunt
+.func output_guess(p) {min(sqrt(0.32 * 1e-3 * pow(10, p / 10) * 100e3), 3.25)}
 
 venvelope envelope 0 {side_amplitude(pin_dbm)}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 
-* storage precharged near the expected level, split as at count 3 out of reset
+* storage precharged near the expected level, split as the settled count 3 splits it
 * the storage capacitors' inner plates too, or the precharge is lost at t=0
 .param guess={output_guess(pin_dbm)}
-.ic v(vout)={guess} v(xh.n2)={2 * guess / 3} v(xh.n1)={guess / 3}
-.ic v(xh.xcore.xcs3.1)={guess} v(xh.xcore.xcs2.1)={2 * guess / 3} v(xh.xcore.xcs1.1)={guess / 3}
+.ic v(vout)={guess} v(xh.n2)={0.68 * guess} v(xh.n1)={0.36 * guess}
+.ic v(xh.xcore.xcs3.1)={guess} v(xh.xcore.xcs2.1)={0.68 * guess} v(xh.xcore.xcs1.1)={0.36 * guess}
 
 .control
 set num_threads=1
-save v(vout) v(xh.on2) v(xh.on3)
-tran 10n 10u 9u 40p
+save v(vout) v(xh.sel_up1) v(xh.sel_up3)
+* the record holds one output time constant and the microsecond of averages
+tran 10n 10u 7u 40p
 wrdata output.txt v(vout)
 let last = length(v(vout)) - 1
-let count = 1 + (v(xh.on2)[last] gt 0.5) + (v(xh.on3)[last] gt 0.5)
+let count = 1 + (v(xh.sel_up1)[last] lt 0.5) + (v(xh.sel_up3)[last] gt 0.5)
 echo "final_count = $&count"
 .endc
 .end

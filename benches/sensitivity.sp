@@ -1,5 +1,6 @@
 sensitivity: output across 100 kohm from rest at one input level
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/clock.spice
 
 .param pin_dbm=-13
 
@@ -8,11 +9,12 @@ vdd vdd 0 pwl(0 0 0.5u {vdd})
 
 .control
 set num_threads=1
-save v(vout) v(xh.on2) v(xh.on3)
-tran 10n 20u 19u 40p
+save v(vout) v(xh.sel_up1) v(xh.sel_up3)
+* the record holds one count-2 output time constant and the microsecond of averages
+tran 10n 20u 15.5u 40p
 wrdata output.txt v(vout)
 let last = length(v(vout)) - 1
-let count = 1 + (v(xh.on2)[last] gt 0.5) + (v(xh.on3)[last] gt 0.5)
+let count = 1 + (v(xh.sel_up1)[last] lt 0.5) + (v(xh.sel_up3)[last] gt 0.5)
 echo "final_count = $&count"
 .endc
 .end

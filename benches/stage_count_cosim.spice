@@ -1,31 +1,47 @@
-* stage-count controller in Icarus through d_cosim, buffered by kit standard cells
+* stage-count controller in Icarus through d_cosim, behind kit inverters
 
-.subckt stage_count_cosim clk rst_n up dn on2 on3 sel_up1 sel_up2 sel_up3 sel_dn2 sel_dn3 vdd vss
+.subckt stage_count_cosim clk rst_n up dn sel_up1 sel_up2 sel_up3
++ on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b vdd vss
 
-* input buffers
-xbuf_clk clk_b clk vdd vss sg13g2_buf_1
-xbuf_rst rst_n_b rst_n vdd vss sg13g2_buf_1
-xbuf_up up_b up vdd vss sg13g2_buf_1
-xbuf_dn dn_b dn vdd vss sg13g2_buf_1
+* input cells
+xin_clk clk_n clk vdd vss sg13g2_inv_1
+xin_rst rst_n_n rst_n vdd vss sg13g2_inv_1
+xin_up up_n up vdd vss sg13g2_inv_1
+xin_dn dn_n dn vdd vss sg13g2_inv_1
+
+* inverters are the lightest kit cells, so the bridges undo their inversion in the digital domain
+aadc [clk_n rst_n_n up_n dn_n] [clk_i rst_n_i up_i dn_i] stage_count_adc
+ainv_clk clk_i clk_d stage_count_not
+ainv_rst rst_n_i rst_n_d stage_count_not
+ainv_up up_i up_d stage_count_not
+ainv_dn dn_i dn_d stage_count_not
 
 * controller
-aadc [clk_b rst_n_b up_b dn_b] [clk_d rst_n_d up_d dn_d] stage_count_adc
-acosim [clk_d rst_n_d up_d dn_d] [on3_d on2_d sel_up3_d sel_up2_d sel_up1_d sel_dn3_d sel_dn2_d] stage_count_rtl
-adac [on3_d on2_d sel_up3_d sel_up2_d sel_up1_d sel_dn3_d sel_dn2_d]
-+ [on3_a on2_a sel_up3_a sel_up2_a sel_up1_a sel_dn3_a sel_dn2_a] stage_count_dac
+* sel_dn equals sel_up[3:2] and stage_on is read from the selects, so those outputs stay digital
+acosim [clk_d rst_n_d up_d dn_d]
++ [on3_d on2_d sel_up3_d sel_up2_d sel_up1_d sel_dn3_d sel_dn2_d
++ pump_on_a3 pump_on_a2 pump_on_b3 pump_on_b2 pump_by_a3 pump_by_a2 pump_by_b3 pump_by_b2] stage_count_rtl
+adac [sel_up3_d sel_up2_d sel_up1_d pump_on_a3 pump_on_a2 pump_on_b3 pump_on_b2
++ pump_by_a3 pump_by_a2 pump_by_b3 pump_by_b2]
++ [sel_up3_n sel_up2_n sel_up1_n on3_a_n on2_a_n on3_b_n on2_b_n by3_a_n by2_a_n by3_b_n by2_b_n] stage_count_dac
 
-* output buffers
-xbuf_on2 on2 on2_a vdd vss sg13g2_buf_1
-xbuf_on3 on3 on3_a vdd vss sg13g2_buf_1
-xbuf_sel_up1 sel_up1 sel_up1_a vdd vss sg13g2_buf_1
-xbuf_sel_up2 sel_up2 sel_up2_a vdd vss sg13g2_buf_1
-xbuf_sel_up3 sel_up3 sel_up3_a vdd vss sg13g2_buf_1
-xbuf_sel_dn2 sel_dn2 sel_dn2_a vdd vss sg13g2_buf_1
-xbuf_sel_dn3 sel_dn3 sel_dn3_a vdd vss sg13g2_buf_1
+* output cells
+xout_sel_up1 sel_up1 sel_up1_n vdd vss sg13g2_inv_1
+xout_sel_up2 sel_up2 sel_up2_n vdd vss sg13g2_inv_1
+xout_sel_up3 sel_up3 sel_up3_n vdd vss sg13g2_inv_1
+xout_on2_a on2_a on2_a_n vdd vss sg13g2_inv_1
+xout_on2_b on2_b on2_b_n vdd vss sg13g2_inv_1
+xout_by2_a by2_a by2_a_n vdd vss sg13g2_inv_1
+xout_by2_b by2_b by2_b_n vdd vss sg13g2_inv_1
+xout_on3_a on3_a on3_a_n vdd vss sg13g2_inv_1
+xout_on3_b on3_b on3_b_n vdd vss sg13g2_inv_1
+xout_by3_a by3_a by3_a_n vdd vss sg13g2_inv_1
+xout_by3_b by3_b by3_b_n vdd vss sg13g2_inv_1
 
 * vectors follow the module's port order, most significant bit first
 .model stage_count_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model stage_count_not d_inverter rise_delay=1e-12 fall_delay=1e-12
 .model stage_count_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stage_count.vvp"]
-.model stage_count_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+.model stage_count_dac dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=1n t_fall=1n
 
 .ends stage_count_cosim

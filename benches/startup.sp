@@ -1,5 +1,4 @@
 start-up of reset, comparators and divider on a rail ramp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tramp=1u
 vrail rail 0 pwl(0 0 {tramp} {vdd})
@@ -7,6 +6,7 @@ vref ref 0 {vref}
 
 * supply probes
 vmpor rail vdd_por 0
+vmbias rail vdd_bias 0
 vmup rail vdd_up 0
 vmdn rail vdd_dn 0
 
@@ -26,15 +26,16 @@ vout drive 0 0.6
 rout drive out 1k
 xdiv out 0 sel_lo sel_lo sel_hi sel_lo sel_hi tap_up tap_dn sense_divider
 
-* comparators as in the harvester
-xup tap_up ref vdd_up 0 up comparator
-xdn ref tap_dn vdd_dn 0 dn comparator
+* comparators and their shared bias as in the harvester
+xbias vdd_bias 0 bias comparator_bias
+xup tap_up ref bias vdd_up 0 up comparator
+xdn ref tap_dn bias vdd_dn 0 dn comparator
 xlup up_b up rail 0 sg13g2_inv_1
 xldn dn_b dn rail 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save rail rst_n i(vmpor) i(vmup) i(vmdn) i(vmsel)
+save rail rst_n i(vmpor) i(vmbias) i(vmup) i(vmdn) i(vmsel)
 let worst = 0
 let k = 0
 compose stops values 30u 130u
@@ -54,7 +55,7 @@ foreach ramp fast slow
   let trel = vecmax(time*(v(rst_n) lt rail_end/2))
   set release_$ramp = "$&trel"
 
-  * each comparator's supply current within 10% of its final value
+  * the bias core's and each comparator's supply current within 10% of its final value
   let ready = trel
 
   * reset must be seen low between 45% of the rail, below every corner's trip level, and its release
@@ -63,7 +64,7 @@ foreach ramp fast slow
   if held lt 0.8*rail_end
     let ready = tstop
   end
-  foreach probe vmup vmdn
+  foreach probe vmbias vmup vmdn
     let iend = mean(i($probe)[$&first,$&last])
     let off = abs(i($probe) - iend) gt 0.1*abs(iend)
     let tbias = vecmax(time*off)
@@ -80,8 +81,11 @@ foreach ramp fast slow
   end
 
   * rail current after start-up
-  let itotal = i(vmpor) + i(vmup) + i(vmdn) + i(vmsel)
+  let itotal = i(vmpor) + i(vmbias) + i(vmup) + i(vmdn) + i(vmsel)
   let idd = mean(itotal[$&first,$&last])*1e6
+  let icomp = i(vmbias) + i(vmup) + i(vmdn)
+  let idd_comp = mean(icomp[$&first,$&last])*1e6
+  let idd_por = mean(i(vmpor)[$&first,$&last])*1e9
   let k = k + 1
 end
 
@@ -91,5 +95,7 @@ echo "ready_us = $&worst"
 echo "rst_release_us_fast = $&rel_fast"
 echo "rst_release_us_slow = $&rel_slow"
 echo "idd_ua = $&idd"
+echo "idd_comparators_ua = $&idd_comp"
+echo "idd_por_na = $&idd_por"
 .endc
 .end

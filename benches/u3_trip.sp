@@ -1,5 +1,4 @@
 u3 trip of the up comparator through the divider at count 3
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 vref ref 0 {vref}
@@ -16,10 +15,14 @@ xbh sel_hi hi vdd 0 sg13g2_buf_1
 xbl sel_lo lo vdd 0 sg13g2_buf_1
 
 xd out 0 sel_lo sel_lo sel_hi sel_lo sel_hi tap_up tap_dn sense_divider
-xcu tap_up ref vdd 0 up comparator
-xcd ref tap_dn vdd 0 down comparator
+xbias vdd 0 bias comparator_bias
+xcu tap_up ref bias vdd 0 up comparator
+xcd ref tap_dn bias vdd 0 down comparator
 xlu y up vdd 0 sg13g2_inv_1
 xld z down vdd 0 sg13g2_inv_1
+
+* the bias core also has a zero-current dc solution, so the operating point is pointed at the running one
+.nodeset v(bias)={vdd-0.45} v(xbias.bias_n)=0.25
 
 .control
 set num_threads=1

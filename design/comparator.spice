@@ -1,29 +1,8 @@
-.subckt comparator inp inn vdd vss outp
-
-* ptat bias core
-xmb1 bias_n bias_n vss vss sg13_lv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-* 1u/2u: weak inversion at 25 nA, so the core current is n vt ln(4) over the resistor
-xmb2 bias_p bias_n degen vss sg13_lv_nmos w=4u l=2u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-* 4u/2u: four times xmb1, sets ln(4) of the degeneration voltage
-xrb degen vss vss rhigh w=0.5u l=860u b=0
-* 2.5 Mohm: about 25 nA per core branch at 27 C
-xmb3 bias_n bias_p vdd vdd sg13_lv_pmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-* 1u/2u: unit of every pmos mirror from bias_p
-xmb4 bias_p bias_p vdd vdd sg13_lv_pmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-* 1u/2u: same unit as xmb3
-
-* start-up
-* the kick node rides up with the rail and pulls bias_p low, so the core leaves its zero-current state on any ramp; once running, xms2 holds it at vss and the branch draws no static current
-xcs vdd kick cap_cmim w=6u l=6u
-* 54 fF: keeps kick near the rail over a 100 us ramp against leakage
-xms2 kick bias_n vss vss sg13_lv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-* 1u/2u: mirrors the core, discharges kick within a few hundred ns
-xms3 bias_p kick vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* 0.5u/0.5u: sinks several uA from bias_p when kick is high
+.subckt comparator inp inn bias vdd vss outp
 
 * input stage with hysteresis
-xmt tail bias_p vdd vdd sg13_lv_pmos w=16u l=2u as=7.68p ad=7.68p ps=32.96u pd=32.96u
-* 16u/2u: about 0.3 uA tail, twelve core units
+xmt tail bias vdd vdd sg13_lv_pmos w=16u l=2u as=7.68p ad=7.68p ps=32.96u pd=32.96u
+* 16u/2u: about 0.3 uA tail from the shared bias core
 xm1 d1 inp tail tail sg13_lv_pmos w=3u l=1u as=1.44p ad=1.44p ps=6.96u pd=6.96u
 * 3 um2: 1.3 mV sigma a device; bulk on tail keeps vsg low at 0.3 V common mode
 xm2 d2 inn tail tail sg13_lv_pmos w=3u l=1u as=1.44p ad=1.44p ps=6.96u pd=6.96u
@@ -52,4 +31,11 @@ xmn5 outp second vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.56u 
 * 0.3u: drives one standard-cell input in a few ns
 xmp5 outp second vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.29p ad=0.29p ps=2.16u pd=2.16u
 * 0.6u: twice the nmos for a mid-rail threshold
+
+* wire estimates
+cw_tail tail vss 2f
+cw_d1 d1 vss 1f
+cw_d2 d2 vss 1f
+cw_mirror mirror vss 1f
+cw_second second vss 1f
 .ends

@@ -1,7 +1,7 @@
 .subckt por vdd vss rst_n
 
 * ratios and delay
-.param ksense=0.78 rsense=2e6 rdelay=2.2e6 rsh=1360 weff=0.46u
+.param ksense=0.78 rsense=2e6 rdelay=0.7e6 rsh=1360 weff=0.46u
 
 * level detector
 * trip starts low and only a current above the detector threshold lifts it, so no ramp speed can start the delay early
@@ -17,9 +17,9 @@ xm1 mirror mirror vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd
 * 0.5u/1u: diode of the mirror
 xm2 trip mirror vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * 0.5u/1u: matched to xm1
-xpd trip nrst vss vss sg13_lv_nmos w=0.15u l=20u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+xpd trip slow vss vss sg13_lv_nmos w=0.15u l=20u as=0.07p ad=0.07p ps=1.26u pd=1.26u
 * 0.15u/20u: tens of nA, the current the mirror must beat; off after release
-xhold trip nrst vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+xhold trip slow vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.07p ad=0.07p ps=1.26u pd=1.26u
 * 0.15u/1u: holds trip high once released, when the divider and mirror carry no current
 
 * delay
@@ -27,27 +27,24 @@ xan tripb trip vss vss sg13_lv_nmos w=0.15u l=4u as=0.07p ad=0.07p ps=1.26u pd=1
 * 0.15u/4u: weak, limits crowbar current while trip rises slowly on a slow ramp
 xap tripb trip vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * 0.5u: outweighs the leakage of xan near 0.1 V of rail, so tripb starts high
-xgn go tripb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.56u pd=1.56u
-* 0.3u: keeps the delay capacitor empty until trip rises
-xgp go tripb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.29p ad=0.29p ps=2.16u pd=2.16u
-* 0.6u: a few kohm against the 2.2 Mohm delay resistor
-xrd go slow vss rhigh w=0.5u l={rdelay*weff/rsh} b=0
-* 2.2 Mohm: with xcd, about 4 us to the raised threshold of xsn at typical
-xcd slow vss cap_cmim w=36.5u l=36.5u
-* 2 pF: large against the inverter gate, so the delay is set by rhigh and cap_cmim
+xrd tripb slow vss rhigh w=0.5u l={rdelay*weff/rsh} b=0
+* 0.7 Mohm: with xcd, about 1.6 us from trip to release at typical, which bounds every whole-circuit run from reset
+* slow hangs from the rail, so it follows any ramp from the first millivolts and holds the reset state without a race against leakage
+xcd vdd slow cap_cmim w=36.5u l=36.5u
+* 2 pF: large against the gates on slow, so the delay is set by rhigh and cap_cmim
 
-* output with hysteresis
-* nrst must follow the rail from the first 0.1 V, or the loop through xhold latches released; the thin-oxide nmos leaks far more than the pmos at 85 C, so the pmos is made much stronger
-xsn nrst slow vss vss sg13_lv_nmos w=0.15u l=4u as=0.07p ad=0.07p ps=1.26u pd=1.26u
-* 0.15u/4u: weak, limits crowbar current on the slow rc edge
-xsp nrst slow vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* 0.5u: outweighs the leakage of xsn near 0.1 V of rail
-xcn vdd nrst cap_cmim w=5u l=5u
-* 38 fF: lifts nrst with a fast ramp
-xfb slow nrst vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.07p ad=0.07p ps=1.26u pd=1.26u
-* 0.15u: snaps slow to the rail once nrst falls
-xon rst_n nrst vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.56u pd=1.56u
-* 0.3u: drives one standard-cell input
-xop rst_n nrst vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.29p ad=0.29p ps=2.16u pd=2.16u
-* 0.6u: twice the nmos for a mid-rail threshold
+* output
+xsn rst_n slow vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.56u pd=1.56u
+* 0.3u: drives one standard-cell input low from the first 0.1 V of rail
+xsp rst_n slow vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.07p ad=0.07p ps=1.26u pd=1.26u
+* 0.15u/4u: weak, puts the inverter threshold low on the rc edge and limits crowbar current there
+xsnap slow rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.56u pd=1.56u
+* 0.3u: snaps slow to vss once rst_n starts to rise, so the release edge is fast and latched
+
+* wire estimates
+cw_sense sense vss 1f
+cw_mirror mirror vss 1f
+cw_trip trip vss 1f
+cw_tripb tripb vss 1f
+cw_rst_n rst_n vss 2f
 .ends

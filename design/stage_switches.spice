@@ -1,4 +1,4 @@
-.subckt stage_switches rfp rfn xa xb top bot casc on shunt clk vdd vss
+.subckt stage_switches rfp rfn xa xb top bot casc shunt on_a on_b by_a by_b vss
 
 * coupling
 * 0.38 pF: as in stage 1
@@ -7,30 +7,30 @@ XCa rfp pa cap_cmim w=16u l=16u
 XCb rfn pb cap_cmim w=16u l=16u
 
 * isolation held on by the stage voltage
+* With no clock or rail these alone connect an active stage, so stage 1 is never left alone.
 * 2 um: conducts near the bot peak of the swing, kept small for its off capacitance
 XMia pa top xa vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 8 um: carries the top peak, where its source sits at its bulk
-XMpa pa bot xa top sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 4 um: carries the top peak while the pumps are idle, XMqa does it while they run
+XMpa pa bot xa top sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 2 um: as XMia
 XMib pb top xb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 8 um: as XMpa
-XMpb pb bot xb top sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 4 um: as XMpa
+XMpb pb bot xb top sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* start-up assist
-* A stage that comes in with no voltage of its own leaves the isolation switches off and
-* never starts, so these NMOS are driven from the clock while the stage is active.
-Xassist on clk vdd vss bot assist_gate switch_driver
-* 4 um: passes the swing to a stage that starts from zero volts
-XMsa pa assist_gate xa vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 4 um: as XMsa
-XMsb pb assist_gate xb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pumped assists
+Xassist_n on_a on_b bot gate_n on_plate by_plate vss switch_driver
+* 4 um: about the rail above bot, passes the lower part of the swing under body bias
+XMna pa gate_n xa vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 4 um: as XMna
+XMnb pb gate_n xb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xassist_p on_a on_b top gate_p vss switch_driver_pmos
+* 4 um: about the rail below top, passes the upper part of the swing at any stage voltage
+XMqa pa gate_p xa top sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 4 um: as XMqa
+XMqb pb gate_p xb top sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * bypass
-* 0.15 um: minimum, drives one gate
-XMon onb on vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 0.3 um: balances XMon
-XMop onb on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdriver onb clk vdd vss bot bypass_gate switch_driver
+Xbypass by_a by_b bot bypass_gate by_plate on_plate vss switch_driver
 * 2 um: under 1 kohm with 0.45 V of body bias at 1.08 V of drive
 XMbp top bypass_gate bot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -47,6 +47,14 @@ XMm1 mirror mirror top top sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p p
 XMm2 shunt_gate mirror top top sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * 0.15 um by 20 um: well under a microampere, so the mirror wins and the gate still falls in 100 ns
 XMpd shunt_gate top bot vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* cascode keepers
+* Each holds its node at the cascode gate while the shunt is off, so the cascodes stay
+* off and draw no mirror current. With the shunt on they take under 1 uA of the sink current.
+* 2 Mohm: as above
+XRlow sink_low casc vss rhigh w=0.5u l=680u
+* 2 Mohm: as above
+XRmid sink_mid bot vss rhigh w=0.5u l=680u
 
 * shunt
 * 2.5 um: about 0.5 mA at one stage voltage of drive with body bias

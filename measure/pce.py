@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
 MIN_POINTS_PER_PERIOD = 4
 
 
@@ -97,6 +100,21 @@ def pce(time, vout, freq, load, pin_dbm, periods, current=None):
     return 100 * pout / available_power(pin_dbm), window_mean(time, vout, start), pout
 
 
+def check_settled(time, vout, tau, period):
+    """Refuse a record whose output still moves by the settling criterion of measure/settle.py."""
+    from measure import settle
+
+    # run as a script, this module and the one that settle imports are two copies
+    try:
+        moved = settle.drift(time, vout, tau, period)
+    except settle.MeasureError as error:
+        raise MeasureError(str(error)) from None
+    if not moved < settle.LIMIT_PCT:
+        raise MeasureError(f"output moved {moved:.3f}% over the last {tau * 1e6:.3g} us, "
+                           f"not under {settle.LIMIT_PCT}%: the record has not settled")
+    return moved
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("wrdata", help="time and v(vout), optionally the load current (relative names are read from $SIGNOFF_DIR)")
@@ -105,17 +123,21 @@ def main(argv=None):
     parser.add_argument("--load", type=float, default=100e3, help="load resistance in ohm")
     parser.add_argument("--periods", type=int, required=True, help="averaging window in RF periods, ending at the record's end")
     parser.add_argument("--current", action="store_true", help="the file's second signal is the load current in A")
+    parser.add_argument("--settle-tau", type=float, required=True,
+                        help="output time constant in s; the record must have settled over the last one")
     args = parser.parse_args(argv)
     try:
         time, signals = read_wrdata(run_file(args.wrdata), 2 if args.current else 1)
         current = signals[1] if args.current else None
         efficiency, vout, pout = pce(time, signals[0], args.freq, args.load, args.pin_dbm, args.periods, current)
+        moved = check_settled(time, signals[0], args.settle_tau, args.periods / args.freq)
     except MeasureError as error:
         print(f"pce: {error}", file=sys.stderr)
         return 1
     print(f"pce_pct = {efficiency:.4f}")
     print(f"vout_v = {vout:.5f}")
     print(f"pout_uw = {pout * 1e6:.4f}")
+    print(f"drift_pct = {moved:.4f}")
     return 0
 
 

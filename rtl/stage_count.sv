@@ -7,7 +7,11 @@ module stage_count (
     input  logic       dn,
     output logic [3:2] stage_on,
     output logic [3:1] sel_up,
-    output logic [3:2] sel_dn
+    output logic [3:2] sel_dn,
+    output logic [3:2] pump_on_a,
+    output logic [3:2] pump_on_b,
+    output logic [3:2] pump_by_a,
+    output logic [3:2] pump_by_b
 );
 
     logic       up_latch;
@@ -90,5 +94,12 @@ module stage_count (
 
     assign sel_up = {stage_on[3], stage_on[2] & ~stage_on[3], ~stage_on[2]};
     assign sel_dn = {stage_on[3], stage_on[2] & ~stage_on[3]};
+
+    // switch-driver pump phases: each driver is only a pump on its switch's source node,
+    // so the clock is gated here, and a stopped clock stops every pump
+    assign pump_on_a = stage_on & {2{clk}};
+    assign pump_on_b = stage_on & {2{~clk}};
+    assign pump_by_a = ~stage_on & {2{clk}};
+    assign pump_by_b = ~stage_on & {2{~clk}};
 
 endmodule

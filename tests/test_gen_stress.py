@@ -31,12 +31,15 @@ def test_probes_cover_each_pair_and_junction_direction():
     assert "vecmax(v(vdd)-v(xt.mid))" in lines
     assert "vecmax(0-v(xt.mid))" not in lines
     assert "set vmax_at = xt.xi1.xn:gs" in lines
+    # the instant of a new worst is the last time the probe reaches it
+    assert "let instant = 1e6 * vecmax(time * (abs(v(xt.mid)-0) ge probe))" in lines
 
 
 def test_a_tied_pair_is_not_probed():
     lines = gen_stress.probe_lines([("x", "n", {"d": "a", "g": "a", "s": "0", "b": "0"})])
     assert not any("abs(v(a)-v(a))" in line for line in lines)
     assert sum("set vmax_at" in line for line in lines) == 2
+    assert sum("set vmax_time" in line for line in lines) == 2
 
 
 def test_unknown_subcircuit_fails(tmp_path):

@@ -67,7 +67,7 @@ def test_unresolved_rf_cycle_fails():
 
 def test_command_line_on_a_pairs_file(capsys):
     # 1.5 V plus 0.1 V of ripple with its load current: 22.55 uW of 50.12 uW at -13 dBm
-    code = pce.main([f"{CASES}/pce_steady.txt", "--pin-dbm", "-13", "--periods", "8", "--current"])
+    code = pce.main([f"{CASES}/pce_steady.txt", "--pin-dbm", "-13", "--periods", "8", "--current", "--settle-tau", "1e-9"])
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert code == 0
     assert float(lines["pce_pct"]) == pytest.approx(44.99, abs=0.01)
@@ -77,13 +77,13 @@ def test_command_line_on_a_pairs_file(capsys):
 
 def test_run_folder_is_searched(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", CASES)
-    assert pce.main(["pce_steady.txt", "--pin-dbm", "-13", "--periods", "8", "--current"]) == 0
+    assert pce.main(["pce_steady.txt", "--pin-dbm", "-13", "--periods", "8", "--current", "--settle-tau", "1e-9"]) == 0
     assert "pce_pct = 44.99" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("name", ["missing.txt", "wrdata_empty.txt", "wrdata_truncated.txt", "wrdata_text.txt"])
 def test_bad_files_fail(name, capsys):
-    code = pce.main([f"{CASES}/{name}", "--pin-dbm", "-13", "--periods", "1"])
+    code = pce.main([f"{CASES}/{name}", "--pin-dbm", "-13", "--periods", "1", "--settle-tau", "1e-9"])
     captured = capsys.readouterr()
     assert code == 1
     assert captured.out == ""
@@ -91,10 +91,53 @@ def test_bad_files_fail(name, capsys):
 
 
 def test_signal_count_must_match(capsys):
-    assert pce.main([f"{CASES}/pce_steady.txt", "--pin-dbm", "-13", "--periods", "8"]) == 1
+    assert pce.main([f"{CASES}/pce_steady.txt", "--pin-dbm", "-13", "--periods", "8", "--settle-tau", "1e-9"]) == 1
     assert "1 signal" in capsys.readouterr().err
 
 
 def test_short_record_fails(capsys):
-    assert pce.main([f"{CASES}/pce_steady.txt", "--pin-dbm", "-13", "--periods", "11", "--current"]) == 1
+    assert pce.main([f"{CASES}/pce_steady.txt", "--pin-dbm", "-13", "--periods", "11", "--current", "--settle-tau", "1e-9"]) == 1
     assert "shorter than 11 RF periods" in capsys.readouterr().err
+
+
+def approach(end_in_tau, tau=20e-9, final=2.0, start=1.0, points=16):
+    """Exponential approach from start to final with RF ripple, ending at end_in_tau time constants."""
+    time = np.arange(int(end_in_tau * tau * FREQ * points) + 1) / (points * FREQ)
+    vout = final + (start - final) * np.exp(-time / tau) + 0.01 * np.sin(2 * np.pi * FREQ * time)
+    return time, vout
+
+
+def write_record(path, time, vout):
+    np.savetxt(path, np.column_stack([time, vout]))
+    return str(path)
+
+
+def test_unsettled_rise_is_refused(tmp_path, capsys):
+    # at 4 tau the output still moves e^-4 (e - 1) / 2, about 1.6%, over the last tau
+    time, vout = approach(4)
+    with pytest.raises(pce.MeasureError, match="not settled"):
+        pce.check_settled(time, vout, 20e-9, 10 / FREQ)
+    name = write_record(tmp_path / "rise.txt", time, vout)
+    assert pce.main([name, "--pin-dbm", "-10", "--periods", "10", "--settle-tau", "20e-9"]) == 1
+    assert "not settled" in capsys.readouterr().err
+
+
+def test_unsettled_fall_is_refused():
+    time, vout = approach(4, start=3.0)
+    with pytest.raises(pce.MeasureError, match="not settled"):
+        pce.check_settled(time, vout, 20e-9, 10 / FREQ)
+
+
+def test_settled_record_passes_with_its_known_answer(tmp_path, capsys):
+    # at 12 tau the drift is about 1e-5; mean of v^2 is 4 + 0.01^2 / 2 V^2, so 40.0 uW of 100 uW
+    time, vout = approach(12)
+    assert pce.check_settled(time, vout, 20e-9, 10 / FREQ) < 1e-3
+    name = write_record(tmp_path / "settled.txt", time, vout)
+    assert pce.main([name, "--pin-dbm", "-10", "--periods", "10", "--settle-tau", "20e-9"]) == 0
+    assert "pce_pct = 40.00" in capsys.readouterr().out
+
+
+def test_time_constant_longer_than_the_record_fails():
+    time, vout = approach(12)
+    with pytest.raises(pce.MeasureError, match="shorter than the time constant"):
+        pce.check_settled(time, vout, 1e-6, 10 / FREQ)

@@ -9,6 +9,10 @@ module stage_count_tb;
     logic [3:2] stage_on;
     logic [3:1] sel_up;
     logic [3:2] sel_dn;
+    logic [3:2] pump_on_a;
+    logic [3:2] pump_on_b;
+    logic [3:2] pump_by_a;
+    logic [3:2] pump_by_b;
     integer     failures = 0;
 
     stage_count dut (.*);
@@ -57,6 +61,17 @@ module stage_count_tb;
     always @(negedge clk) begin
         if (rst_n && (sel_up !== (3'b001 << (count() - 1)) || sel_dn !== {count() == 3, count() == 2})) begin
             $display("FAIL selects %b %b at count %0d at %0t", sel_up, sel_dn, count(), $time);
+            failures = failures + 1;
+        end
+    end
+
+    // pump phases follow the clock for active stages and for bypasses
+    always @(negedge clk or posedge clk) begin
+        #20;
+        if (pump_on_a !== (stage_on & {2{clk}}) || pump_on_b !== (stage_on & {2{~clk}})
+            || pump_by_a !== (~stage_on & {2{clk}}) || pump_by_b !== (~stage_on & {2{~clk}})) begin
+            $display("FAIL pump phases %b %b %b %b at count %0d, clk %b at %0t",
+                     pump_on_a, pump_on_b, pump_by_a, pump_by_b, count(), clk, $time);
             failures = failures + 1;
         end
     end
