@@ -4,7 +4,7 @@ VVP := build/rtl/stage_count.vvp
 
 STRESS_DECKS := benches/stress.sp benches/rail_down.sp benches/rail_ramp.sp
 
-.PHONY: all rtl run test unit probes check-probes signoff sim recorded crossings clean
+.PHONY: all rtl run test unit probes check-probes signoff sim recorded loss-budget crossings clean
 
 all: rtl
 
@@ -38,6 +38,7 @@ test: rtl check-probes unit signoff
 
 # block runs recorded in the design review
 RECORDED := signoff sim benches/recorded.toml
+WHOLE := signoff sim benches/whole.toml
 recorded: rtl
 	$(RECORDED) core_count --corner tt --at count=1,2,3 --at pin_dbm=-18,-13,-8,-3
 	$(RECORDED) core_admittance --corner tt
@@ -45,8 +46,38 @@ recorded: rtl
 	$(RECORDED) divider_step --corner tt,slow_cold,fast_hot
 	$(RECORDED) divider_stress --corner tt,slow_cold,fast_hot
 	$(RECORDED) divider_rail_down --corner tt
+	$(WHOLE) rail_down --corner tt
+	$(WHOLE) rail_ramp --corner tt
 	$(RECORDED) u3_trip --corner tt --samples 30
+	$(RECORDED) thresholds --corner tt --samples 30
 	$(RECORDED) cosim_check --corner tt,slow_cold,fast_hot
+	$(RECORDED) switch_release --corner tt,slow_cold,fast_hot
+	$(RECORDED) switch_stress --corner fast_hot
+	$(MAKE) loss-budget
+
+# loss budget at each level's count, each run started near its own settled state
+LOSS := $(RECORDED) loss_budget
+loss-budget: rtl
+	$(LOSS) --corner tt --at count=2 --at pin_dbm=-13 --at n1_start=0.693 --at n2_start=1.254 --at vout_start=1.254
+	$(LOSS) --corner tt --at count=3 --at pin_dbm=-8 --at n1_start=0.857 --at n2_start=1.621 --at vout_start=2.375
+	$(LOSS) --corner tt --at count=3 --at pin_dbm=-3 --at n1_start=1.139 --at n2_start=2.188 --at vout_start=3.245
+	$(LOSS) --corner slow_cold --at count=2 --at pin_dbm=-13 --at n1_start=0.823 --at n2_start=0.905 --at vout_start=0.90
+	$(LOSS) --corner slow_cold --at count=3 --at pin_dbm=-8 --at n1_start=0.960 --at n2_start=1.839 --at vout_start=1.817
+	$(LOSS) --corner slow_cold --at count=3 --at pin_dbm=-3 --at n1_start=1.147 --at n2_start=2.189 --at vout_start=3.228
+	$(LOSS) --corner fast_hot --at count=2 --at pin_dbm=-13 --at n1_start=0.610 --at n2_start=1.129 --at vout_start=1.123
+	$(LOSS) --corner fast_hot --at count=3 --at pin_dbm=-8 --at n1_start=0.832 --at n2_start=1.586 --at vout_start=2.342
+	$(LOSS) --corner fast_hot --at count=3 --at pin_dbm=-3 --at n1_start=1.110 --at n2_start=2.140 --at vout_start=3.184
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSS := signoff sim benches/crossings.toml
+CROSS_CORNERS := fast_hot_low,slow_cold_bcs,fast_hot_wcs
+crossings: rtl
+	$(CROSS) startup --corner $(CROSS_CORNERS)
+	$(CROSS) comparator --corner $(CROSS_CORNERS)
+	$(CROSS) divider_step --corner $(CROSS_CORNERS)
+	$(CROSS) bypass_drop --corner $(CROSS_CORNERS)
+	$(CROSS) switch_release --corner $(CROSS_CORNERS)
+	$(CROSS) cosim_check --corner $(CROSS_CORNERS)
 
 clean:
 	rm -rf build

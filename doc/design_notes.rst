@@ -86,4 +86,44 @@ With XSPICE devices in the circuit, ngspice lowers trtol from 7 to 1, which doub
 Stress transient stopped before the -3 dBm step
 -----------------------------------------------
 
-Not fixed yet. Under trapezoidal integration the stress bench's first transient stops with "timestep too small" on the rail source's branch near 8.1 us at every corner, while the loop is removing stages at -20 dBm. The other whole-circuit benches, which use the same settings, finish. The partial record already shows two overstressed devices (pending list), so the bench and both circuits are the next items.
+Under trapezoidal integration the first stress bench stopped with "timestep too small" near 8.1 us at every corner, while the loop was removing stages at -20 dBm. Nodes that lose every conducting path once their devices turn off (the shunt level shifters' cascode nodes, the divider's unselected cascode sources and lift node, idle pump plates) drift on leakage and ring under the trapezoidal rule. Each of them now has a DC path: rhigh keepers on the level shifters' cascode nodes, a held source and a lower-tap gate on every unselected divider cascode, and plate keepers in the switch drivers. The deck's second transient, for the clock-stopped case, could never run either, because d_cosim's Icarus process runs once a session. The whole sequence is now one transient, and the bench clock is held low from 26 us by a behavioural source in the bench.
+
+Controller boundary cells
+-------------------------
+
+Buffering every controller port with sg13g2_buf_1 cost 44 transistors, a quarter of the whole circuit's simulation time. The ports now go through sg13g2_inv_1, and the bridges invert in the digital domain so that every port keeps its sense. The controller's sel_dn outputs equal sel_up[3:2], and stage_on is read back from the selects, so those outputs stay digital and need no cell.
+
+Clock gating in every switch driver
+-----------------------------------
+
+Each of the four switch drivers gated the 4 MHz clock with its own enable in 12 rail-domain transistors. The gating is logic, so it moved into the controller, which now outputs a pair of pump phases for every driver (stage_on and clk, stage_on and not clk, and the same for the bypass). A driver is then only its pump on the switch's source node, and a stopped clock stops every pump.
+
+Isolation switches at low stage voltage
+---------------------------------------
+
+At slow_cold the upper stages run at 0.36 V (count 2, -13 dBm) to 0.54 V (count 3, -8 dBm). Their isolation transmission gates are gated by the stage's own nodes, so the PMOS half barely turns on, and the pumped NMOS assist passes the swing only near bot because of its body bias. Count 2 gave 0.82 V at -13 dBm and count 3 gave 16.4% at -8 dBm on the core bench. A PMOS assist with its gate pumped about the rail below top now sits beside the NMOS assist, so one of the two has nearly a rail of drive at every point of the swing. The stage-held gate stays, because it alone connects an active stage when the clock or rail is missing. On the core bench at slow_cold count 2 now gives 1.09 V at -13 dBm and count 3 gives 23.3% at -8 dBm (``core_count``, old match).
+
+Charge left on a pumped gate
+----------------------------
+
+When a driver's phases stop with one phase falling, the gate shares its charge with the pump plate and stays about two thirds of the rail above its source, so a switch that must open stays half on. The on-driver and the bypass driver of a stage now export their plates to each other, and the toggling plate of the active one empties the idle one's gate and holds its plate at the source. The PMOS driver, whose plates both fall when its phases stop, has a series PMOS pair gated by the two plates that lifts its gate back to top.
+
+Keepers on the coupling plates
+------------------------------
+
+A 1 MOhm rhigh keeper on each coupling capacitor's inner plate gave those nodes a DC path, but the resistor's capacitance to substrate (about 16 fF at each end) raised the input capacitance by about 20 fF and detuned the match. Count 2 at -13 dBm fell to 1.01 V at typical. The keepers were removed, so the inner plates reach DC only through the isolation devices while a stage is bypassed.
+
+Tap leakage and speed in the divider
+------------------------------------
+
+Thin-oxide tap switches held on leaked about 1 nA of gate current into their taps at fast_hot, so D2 read 1.5% high. Every tap switch is now thick oxide, 2 um wide, because a 0.3 um thick-oxide switch passing a rising tap was almost cut off at slow_cold and took 0.32 us to settle. With the U1 tap behind its own thick-oxide cascode, no thin-oxide device of the divider sees more than its select level. A short PMOS on the D2 cascode gate drew 0.75% of the D3 tap's current at 85 C and is now 0.15/2 um.
+
+U3 off centre
+-------------
+
+The rising trip of the up comparator sits about 2 mV above vref, which put U3 at 3.374 V and one of 30 mismatch samples at 3.459 V, outside the 3.25 to 3.45 V window. The U3 ratio is now set for 3.326 V, and the 30-sample mean is 3.35 V.
+
+Power-on reset delay
+--------------------
+
+The reset delay of about 5 us was the first thing that every whole-circuit run from reset paid for, in each of its corners. With the shared comparator bias ready in 1.7 us at typical and 3.8 us at slow_cold (``startup``), the delay resistor was cut from 2.2 to 0.7 MOhm, and the reset is now released 2.5 us into a 1 us ramp at typical.
