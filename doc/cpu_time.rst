@@ -1,78 +1,80 @@
 CPU time
 ========
 
-Every ngspice run uses one thread, trapezoidal integration, reltol=1e-3 and time steps of 40 ps or less (about 27 steps per RF period). The choice of integration and step is explained in the design notes.
+Every ngspice run uses one thread. Whole-circuit benches use trapezoidal integration, reltol=1e-3 and time steps of 40 ps or less (about 27 steps per RF period), which the design notes explain. Block benches in ``benches/recorded.toml`` use gear integration with reltol=1e-4 and 20 ps steps.
 
 Cost of the whole circuit
 -------------------------
 
-The cost was measured on the first 2 us of the `function` deck at typical (the whole harvester on transistors with the controller in d_cosim), run alone with `rusage all` while the rest of the machine ran CI.
+The cost is measured on the first microsecond of the ``pce`` deck at -8 dBm and typical, the whole harvester on transistors with the controller in d_cosim, as the review of the first cut measured it. The first cut and the present circuit were run side by side, each on one thread, on an 8-core machine that was running three other simulations, so both saw the same load.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Value
-   * - Accepted time points in 2 us
-     - 50101
-   * - CPU time for 2 us
-     - 190 s (212 s wall)
-   * - Per RF period (1.09 ns)
-     - about 0.10 s
-   * - Per 4 MHz clock cycle
-     - about 24 s
-   * - Per simulated microsecond
-     - about 95 s
+     - First cut
+     - Present circuit
+   * - MOS in the whole circuit
+     - 229
+     - 169
+   * - Accepted time points in 1 us
+     - 25053
+     - 25129
+   * - Newton iterations per time point
+     - 3.53
+     - 3.56
+   * - CPU time for 1 us
+     - 112 s
+     - 88 s
 
-The whole circuit holds 229 MOS, of which the controller's 13 standard-cell buffers, the four bypass and assist drivers and the two comparators make up more than half. A step costs about four Newton iterations.
+The first cut was measured at 87 to 97 s per simulated microsecond while CI ran beside it, so the same 21% cut puts the present circuit near 70 to 77 s. That misses the aim of 60 s, and the item stays in the pending list. The 60 removed transistors were the controller's buffers (replaced by inverters), the clock gating of four switch drivers (now in the controller's logic), six bias transistors of the second comparator and four of the reset. The divider gained nine transistors for its thick-oxide tap switches and cascodes (findings 18 and 21), and each upper stage gained a PMOS assist and its pump (finding 17).
 
-Bench times
------------
+.. list-table::
+   :header-rows: 1
 
-Wall minutes of each run in the CI run (one thread each, eight at a time on 8 cores, so wall time is close to CPU time), schematic netlists:
+   * - Block
+     - MOS now
+   * - CCDD stages and stage-1 shunt
+     - 13
+   * - stage switches with their drivers, two instances
+     - 62
+   * - controller boundary cells (sg13g2_inv_1)
+     - 30
+   * - comparators and their shared bias
+     - 32
+   * - sense divider
+     - 21
+   * - power-on reset
+     - 11
+
+Simulated time of each bench
+----------------------------
+
+Each whole-circuit bench runs only as long as its measurement needs.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated time
-     - typical
-     - slow_cold
-     - fast_hot
+     - What must happen in it
    * - function
-     - 40 us
-     - 62
-     - 64
-     - 63
-   * - stress (stopped at 8.1 us, see the pending list)
-     - 28 us and 3.5 us planned
-     - 18
-     - 54
-     - 42
-   * - sensitivity (-13 dBm)
+     - 37 us
+     - Reset released at 2.5 us, two removals at -18 dBm and a 4 us hold by 13 us; two additions at -8 dBm, settling of up to 32 cycles (8 us) and the 16-cycle hold in 12 us; the same for the two removals back at -18 dBm
+   * - stress
+     - 29.5 us
+     - -20 dBm down to count 1 by 9 us; the -3 dBm step at count 1 held for 6 us; back to -20 dBm for 5 us; -8 dBm for 6 us; the clock held low from 26 us and -3 dBm from 26.5 us for 3 us
+   * - sensitivity
      - 20 us
-     - 34
-     - 33
-     - 33
-   * - pce (-8 dBm)
+     - From rest: reset, the removal to count 2 and about six count-2 time constants (2.6 us) of settling, then one time constant and the 1 us average in the record
+   * - pce
      - 10 us
-     - 17
-     - 17
-     - 18
-   * - pce (-3 dBm)
-     - 10 us
-     - 18
-     - 17
-     - 15
+     - Precharged near the settled output at count 3; one count-3 time constant (1.5 us) and the 1 us average in the record
    * - rail
-     - 14 us
-     - 21
-     - not run (typical only)
-     - not run (typical only)
-   * - startup, comparator
-     - block benches
-     - under 1 each
-     - under 1
-     - under 1
+     - 8 us
+     - Reset released, then eight clock cycles averaged at count 3, where every on-pump runs
 
-The whole-circuit benches exceed the 10-minute budget a corner by a factor of two to seven. They are sized by what must happen in them, about 9 us of power-on reset and stage removals from count 3 before the first dwell, and 8 us of settling plus 4 us of hold in each later dwell.
+CI
+--
+
+@@CI@@

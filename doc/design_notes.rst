@@ -88,6 +88,297 @@ Stress transient stopped before the -3 dBm step
 
 Under trapezoidal integration the first stress bench stopped with "timestep too small" near 8.1 us at every corner, while the loop was removing stages at -20 dBm. Nodes that lose every conducting path once their devices turn off (the shunt level shifters' cascode nodes, the divider's unselected cascode sources and lift node, idle pump plates) drift on leakage and ring under the trapezoidal rule. Each of them now has a DC path: rhigh keepers on the level shifters' cascode nodes, a held source and a lower-tap gate on every unselected divider cascode, and plate keepers in the switch drivers. The deck's second transient, for the clock-stopped case, could never run either, because d_cosim's Icarus process runs once a session. The whole sequence is now one transient, and the bench clock is held low from 26 us by a behavioural source in the bench.
 
+Match recentred on the large-signal admittance
+----------------------------------------------
+
+The first match was centred on the core's small-signal admittance at count 2 and 1 V out, a state that the circuit never runs in. The block bench ``loss_budget`` drives the core at a fixed count through the fixture's source and match, starts it near its settled state and splits the available power over the last microsecond into the reflected part, the inductor loss, the power into the core and the load power. Only the -3 dBm points passed the 0.2% settling test (drift column), so the other figures may read a few percent low. It also gives the fundamental input admittance at the core's pins. With 87 nH a side and the 0.13 pF trim the core presents 10.8 to 12.2 kOhm in parallel with 0.17 to 0.18 pF at count 2 and -13 dBm (typical and fast_hot), but 4.5 to 4.7 kOhm in parallel with 0.21 to 0.22 pF at count 3 and -3 dBm at every corner, trim included. The capacitance rises with drive as much as it changes with the count, so the old centre reflected 38 to 45% of the power at -3 dBm and left 17.0 to 17.5% PCE there at every corner, while -13 dBm had 23 to 27% of output margin at typical and fast_hot.
+
+The match is now 72 nH a side (Q of 30) with a 0.15 pF trim (``XCtrim``, 10 um square). This centre lies between the two states. It lowers the reflection at -3 dBm to 17 to 27% and lifts the PCE there to 20.2 to 21.0%, and it costs -13 dBm about 9% of its output at fast_hot (1.23 to 1.12 V), which is still 12% over 1.0 V. A smaller trim would move more margin to -3 dBm. A linear model of the measured admittances says that -13 dBm at fast_hot then loses about 0.05 V for every 5 fF while -3 dBm gains under a point. The same model overstated the gain of the move to 72 nH by about a factor of two (25.1% predicted at typical and -3 dBm, 21.0% simulated), because the rectifier's own efficiency there fell from 37 to 33% as its drive rose. A smaller trim has not been simulated. The price of this centre is paid at slow_cold, where count 2 at -13 dBm presents about 21 kOhm against the 7 kOhm that 72 nH transforms to the source. With the present core the closed loop there settles near 0.86 V (``sensitivity``, slow_cold), below the 1.0 V that the specification asks, while fast_hot keeps 0.27 points of PCE at -3 dBm. A fixed inductor cannot serve both states, so the next step is a part of the trim switched with the count.
+
+The block bench ``loss_budget`` (schematic, reltol=1e-4, gear, 20 ps steps) gave these figures, as shares of the available power over the last microsecond. These runs were made with the first cut's isolation switches, before the PMOS assists of the next note were added, and only the three typical points have been rerun on the present core (last table). Input R and C are the parallel equivalent of the differential fundamental at the core's pins, trim included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - level (dBm)
+     - count
+     - match
+     - output (V)
+     - drift (%)
+     - reflected (%)
+     - inductors (%)
+     - into core (%)
+     - PCE (%)
+     - input R (kOhm)
+     - input C (pF)
+   * - tt
+     - -13
+     - 2
+     - 87 nH, 0.13 pF
+     - 1.274
+     - 4.76
+     - 2.5
+     - 29.1
+     - 68.0
+     - 32.4
+     - 12.21
+     - 0.178
+   * - tt
+     - -13
+     - 2
+     - 72 nH, 0.15 pF
+     - 1.229
+     - 5.30
+     - 8.6
+     - 27.8
+     - 63.3
+     - 30.2
+     - 12.60
+     - 0.195
+   * - tt
+     - -8
+     - 3
+     - 87 nH, 0.13 pF
+     - 2.145
+     - 2.75
+     - 25.1
+     - 15.4
+     - 59.3
+     - 29.0
+     - 6.04
+     - 0.195
+   * - tt
+     - -8
+     - 3
+     - 72 nH, 0.15 pF
+     - 2.367
+     - 2.19
+     - 5.9
+     - 18.5
+     - 75.5
+     - 35.4
+     - 5.61
+     - 0.216
+   * - tt
+     - -3
+     - 3
+     - 87 nH, 0.13 pF
+     - 2.960
+     - 0.28
+     - 41.7
+     - 11.3
+     - 46.8
+     - 17.5
+     - 4.67
+     - 0.213
+   * - tt
+     - -3
+     - 3
+     - 72 nH, 0.15 pF
+     - 3.243
+     - 0.15
+     - 21.8
+     - 14.5
+     - 63.5
+     - 21.0
+     - 4.29
+     - 0.238
+   * - slow_cold
+     - -13
+     - 2
+     - 87 nH, 0.13 pF
+     - 0.833
+     - 13.91
+     - 21.8
+     - 35.6
+     - 42.2
+     - 13.9
+     - 21.33
+     - 0.189
+   * - slow_cold
+     - -13
+     - 2
+     - 72 nH, 0.15 pF
+     - 0.909
+     - 8.25
+     - 5.8
+     - 42.4
+     - 51.3
+     - 16.5
+     - 20.82
+     - 0.208
+   * - slow_cold
+     - -8
+     - 3
+     - 87 nH, 0.13 pF
+     - 1.607
+     - 6.18
+     - 33.9
+     - 17.1
+     - 48.9
+     - 16.3
+     - 7.56
+     - 0.203
+   * - slow_cold
+     - -8
+     - 3
+     - 72 nH, 0.15 pF
+     - 1.812
+     - 11.08
+     - 9.6
+     - 22.1
+     - 68.0
+     - 20.7
+     - 6.94
+     - 0.225
+   * - slow_cold
+     - -3
+     - 3
+     - 87 nH, 0.13 pF
+     - 2.923
+     - 0.57
+     - 44.9
+     - 10.8
+     - 44.2
+     - 17.0
+     - 4.55
+     - 0.216
+   * - slow_cold
+     - -3
+     - 3
+     - 72 nH, 0.15 pF
+     - 3.226
+     - 0.16
+     - 26.6
+     - 14.0
+     - 59.1
+     - 20.8
+     - 4.24
+     - 0.244
+   * - fast_hot
+     - -13
+     - 2
+     - 87 nH, 0.13 pF
+     - 1.231
+     - -1.26
+     - 2.9
+     - 24.5
+     - 72.3
+     - 30.2
+     - 10.80
+     - 0.168
+   * - fast_hot
+     - -13
+     - 2
+     - 72 nH, 0.15 pF
+     - 1.122
+     - 1.32
+     - 25.7
+     - 20.2
+     - 53.9
+     - 25.1
+     - 12.28
+     - 0.182
+   * - fast_hot
+     - -8
+     - 3
+     - 87 nH, 0.13 pF
+     - 2.191
+     - 0.76
+     - 20.3
+     - 15.6
+     - 63.9
+     - 30.3
+     - 5.99
+     - 0.190
+   * - fast_hot
+     - -8
+     - 3
+     - 72 nH, 0.15 pF
+     - 2.340
+     - 0.79
+     - 4.2
+     - 17.8
+     - 77.7
+     - 34.6
+     - 5.64
+     - 0.209
+   * - fast_hot
+     - -3
+     - 3
+     - 87 nH, 0.13 pF
+     - 2.918
+     - 0.12
+     - 37.8
+     - 11.5
+     - 50.5
+     - 17.0
+     - 4.60
+     - 0.208
+   * - fast_hot
+     - -3
+     - 3
+     - 72 nH, 0.15 pF
+     - 3.185
+     - 0.09
+     - 17.2
+     - 14.4
+     - 68.1
+     - 20.2
+     - 4.23
+     - 0.230
+
+The trim is shared by every count, so the count-to-count step in input capacitance is unchanged. The ``core_admittance`` bench at typical now reads 0.183, 0.191 and 0.204 pF at counts 1, 2 and 3, each 17 fF above the figures with the first trim, so neighbouring counts still differ by 8 and 13 fF. The CCDD widths and the coupling capacitors are unchanged. At -3 dBm the rectifier itself now takes 38 to 48% of the available power, so the remaining -3 dBm margin lies in the rectifier and not in the match.
+
+The bench starts the storage, the coupling capacitors, the switch gates and the shunt level shifters at their settled voltages, and judges the drift of the output over the last time constant (100 kOhm times the storage in series, 2.6 us at count 2 and 1.5 us at count 3). Even so, every run starts with a sag of 2 to 11% that recovers within about 1.3 us, and its cause is not found yet. With the new match the -3 dBm points pass the 0.2% test at every corner. The others do not, and their last-microsecond figures read up to 2% of output below the value extrapolated from the end of the run at typical and fast_hot. The slow_cold points at -13 and -8 dBm are further from settled, because the upper stages barely conduct there (n2 ends above the output at -8 dBm).
+
+The three typical points rerun on the present core (``loss_budget``, typical, 72 nH and 0.15 pF, PMOS assists in place) give the budget below. None of them passed the settling test (drift 2 to 6% over the last time constant, each still rising), so the outputs are low by up to a few percent. The divider takes 0.45% of the load current by its 22 MOhm string, so it and the idle shunts take under 0.5% of the load power and are left out of the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - level (dBm)
+     - count
+     - output (V)
+     - drift (%)
+     - reflected (%)
+     - inductors (%)
+     - lost in the rectifier (%)
+     - PCE (%)
+     - input R (kOhm)
+     - input C (pF)
+   * - -13
+     - 2
+     - 1.284
+     - 3.7
+     - 6.1
+     - 29.0
+     - 31.8
+     - 32.9
+     - 12.57
+     - 0.197
+   * - -8
+     - 3
+     - 2.414
+     - 5.9
+     - 6.2
+     - 19.3
+     - 37.5
+     - 36.8
+     - 5.87
+     - 0.218
+   * - -3
+     - 3
+     - 3.232
+     - 2.1
+     - 21.3
+     - 14.3
+     - 43.3
+     - 20.8
+     - 4.22
+     - 0.237
+
 Controller boundary cells
 -------------------------
 

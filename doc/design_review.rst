@@ -24,7 +24,7 @@ First review
      - Parking a bypassed stage's inner nodes hangs its coupling capacitors across the RF input, so count 1 receives 6 to 9% of the available power and count 3 about 45%.
      - fatal
      - The coupling capacitors of stages 2 and 3 reach their stage through isolation switches at their inner plates. These are transmission gates held by the stage's own nodes, so a bypassed stage is isolated and an active one is connected.
-     - Core input admittance (block bench ``core_admittance``, schematic, typical, 0.35 V a side): 0.166, 0.174 and 0.187 pF in parallel with 23.3, 17.6 and 12.0 kOhm at counts 1, 2 and 3. Neighbouring counts differ by 8 and 13 fF, and counts 1 and 3 by 21 fF, 1 fF over the aim. The match is 87 nH a side with a 0.13 pF trim, centred at count 2. The ``sensitivity``, ``pce_m8`` and ``pce_m3`` rows are in the results table.
+     - Core input admittance (block bench ``core_admittance``, schematic, typical, 0.35 V a side): 0.166, 0.174 and 0.187 pF in parallel with 23.3, 17.6 and 12.0 kOhm at counts 1, 2 and 3. Neighbouring counts differ by 8 and 13 fF, and counts 1 and 3 by 21 fF, 1 fF over the aim. That match (87 nH a side, 0.13 pF trim, centred at count 2) was replaced after finding 20 by 72 nH and 0.15 pF. On the same bench the three counts now read 0.183, 0.191 and 0.204 pF, so the steps between counts are unchanged. The ``sensitivity``, ``pce_m8`` and ``pce_m3`` rows are in the results table.
    * - 3
      - A three-device clamp stack from the output regulating at 3.4 V puts 1.45 to 1.85 V across its top device.
      - fatal
@@ -39,7 +39,7 @@ First review
      - With RF present and the rail down, the taps float to the output and the shunts cannot turn on, so at -3 dBm the output can pass 3.5 V.
      - serious
      - The count-3 divider legs conduct with their selects low. The state lies outside the specified rail range and is run once at typical.
-     - Not run yet: -3 dBm with the rail held at 0 V, and the 100 us ramp started after the RF. The divider is now one string that is never opened, so no tap rises above half the output, but its D2 cascode would see 1.6 V gate to drain with no rail and 3.5 V out. Listed as pending.
+     - Not run yet on the whole circuit: the benches ``rail_down`` (-3 dBm with the rail held at 0 V) and ``rail_ramp`` (the 100 us ramp started after the RF) are written with every MOS probed, and are listed as pending. On the divider alone (``divider_rail_down``, typical and fast_hot, rail at 0 V, 3.5 V out) thin-oxide devices see at most 0.04 V and the thick-oxide cascodes 1.72 V gate to drain.
    * - 6
      - At -8 dBm the count-2 output sits on U2, so the final count differs between corners, and the climb to U2 alone can take 44 to 65 cycles.
      - serious
@@ -92,7 +92,7 @@ Second review
      - In reset, or before the clock starts, every switch was open, so stages 2 and 3 got no RF and stage 1 alone, unloaded, charged past 1.32 V at -3 dBm.
      - serious
      - Isolation switches are held closed by their own stage nodes and need no clock or rail. Only the bypasses are normally open, so reset and a stopped clock give three active stages.
-     - Isolation switches are transmission gates gated by their stage's top and bottom nodes, and the bypasses open without clock. The ``stress`` bench has a -3 dBm run with the clock stopped at every corner, which is the switch state of reset too, but it follows the first transient, which does not finish yet. A run with reset held was not made separately.
+     - Isolation switches are transmission gates gated by their stage's top and bottom nodes, with pumped assists beside them while the clock runs, and the bypasses open without clock at count 3. The ``stress`` bench ends with -3 dBm after the clock has stopped at count 3, the switch state of reset too: @@R13@@ A run with reset held was not made separately.
    * - 14
      - The shunt pulls the output back below U(n) within about 60 ns, so a 4 MHz synchroniser samples the up signal about once in eleven periods, and settling can be late or missed.
      - serious
@@ -102,9 +102,90 @@ Second review
      - Two counts can both be stable at one input level, and the PCE and sensitivity benches approach only from count 3.
      - serious
      - At each named level the count below must settle above its up threshold and the count above below its down threshold.
-     - The thresholds (U1 0.66 V, U2 1.5 V, D2 0.61 V, D3 1.3 V) were chosen so that at typical the count below each level settles above its up threshold and the count above below its down threshold, by 10% or more. Runs of PCE, sensitivity and PDR approached from both directions are not made yet and are listed as pending.
+     - The thresholds (U1 0.66 V, U2 1.5 V, D2 0.61 V, D3 1.3 V) were chosen so that at typical the count below each level settles above its up threshold and the count above below its down threshold, by 10% or more. With the recentred match this no longer holds at -13 dBm: on the core bench count 3 reaches 1.31 V at typical and 1.43 V at fast_hot, just above D3 (``core_count``), so counts 2 and 3 are both stable there, and the ``sensitivity`` run at typical removed its stage only late. Runs of PCE, sensitivity and PDR approached from both directions are not made yet. Both are listed as pending.
    * - 16
      - A flying-capacitor driver refreshed to the rail cannot hold off 3.3 V with a two-device stack, and it is supplied from the rail, not the stage nodes.
      - serious
      - Only cap_cmim spans the voltage domains. The clock is coupled through capacitors into a cross-coupled pair supplied from the switch's source node, which makes the gate drive locally.
      - The bypass driver couples the clock and its complement through 10 fF cap_cmim into a cross-coupled pair on the switch's source node. It gives 0.95 V gate to source, turns on within two clock cycles and off in 7 ns when its input falls (driver scratch run at typical). With the clock lost but the rail up, the gate falls only from 0.95 to 0.92 V in 22 us, so the bypass does not open. This is open and listed.
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed from its netlists, benches, measurement code and run logs, and from a measurement of where its simulation time went. The findings and their coverage follow. Figures come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and result
+   * - 17
+     - At slow_cold the upper stages run at 0.36 V (count 2, -13 dBm) to 0.54 V (count 3, -8 dBm). Their isolation gates, driven only by the stage's own nodes and an NMOS assist under body bias, pass the RF swing only near bot, so the upper stages add little charge.
+     - fatal
+     - A PMOS assist with its gate pumped about the rail below top, beside the NMOS assist pumped about the rail above bot, so one of the two has nearly a rail of drive over the whole swing. The stage-held gate stays for the case with no clock or rail.
+     - Core bench ``core_count`` at slow_cold, stage voltages n1, n2 - n1 and vout - n2 before and after (87 nH match): count 2 at -13 dBm 0.766, 0.067, -0.009 V (0.824 V out) before, 0.693, 0.407, -0.009 V (1.091 V out) after; count 3 at -8 dBm 16.4% PCE before, 23.3% after. Whole circuit: @@R17@@
+   * - 18
+     - At count 3 with the output at 2.9 V or more, the U1 multiplexer switch has its drain at 0.455 of the output and its gate at 0 V, so its gate to drain voltage is 1.35 V at 2.96 V out and 1.52 V at U3.
+     - serious
+     - The U1 tap reaches its switch through a thick-oxide cascode, as the D2 tap does, and every tap switch is thick oxide.
+     - Block bench ``divider_stress`` (counts 1 to 3, output swept to 3.5 V, three corners): every thin-oxide device stays at its select level (1.32 V at fast_hot), and the worst tap-derived pair is 1.275 V (U1 cascode, gate to drain, count 3, 3.5 V out). The ``stress`` row probes every MOS of the harvester: @@R18@@
+   * - 19
+     - PCE and sensitivity were read at a fixed time with no settling test, against output time constants of several microseconds, so a figure could be 5 to 20% off either way.
+     - serious
+     - ``measure/pce.py`` refuses a record whose output moves by 0.2% or more over the last output time constant (the criterion of ``measure/settle.py``), with the reason. The time constant is the load with the storage capacitors in series at the count used (1.5 us at count 3, 2.6 us at count 2). The averages span 915 RF periods, four clock cycles, so the clock ripple drops out. The ``pce`` deck is precharged near its settled level and records 3 us; ``sensitivity`` starts from rest and records its last 4.5 us.
+     - Unit tests: an exponential 4 time constants into its rise or fall is refused, one 12 time constants in passes with its known PCE of 40.0%, and a time constant longer than the record fails. Whole circuit: @@R19@@
+   * - 20
+     - The match was centred on a small-signal admittance at count 2 and 1 V out. At -3 dBm count 3 presents 4.5 to 4.7 kOhm, so 38 to 45% of the power was reflected and PCE there was 17.0 to 17.5% at every corner.
+     - fatal
+     - The match was recentred from large-signal runs at the count that each level uses: 72 nH a side (Q of 30, was 87 nH) and a 0.15 pF trim (was 0.13 pF). The trade is given in the design notes.
+     - Block bench ``loss_budget`` at nine points (design notes, with the isolation switches of the first cut): at -3 dBm reflection fell from 38 to 45% to 17 to 27%, and PCE rose to 20.2 to 21.0%. Whole circuit: @@R20@@
+   * - 21
+     - The stress bench could not finish. Nodes with no DC path once their devices turn off floated under trapezoidal integration, and the deck's second transient could not reuse the co-simulation.
+     - serious
+     - A DC path for every node (rhigh keepers on the shunt level shifters' cascode nodes, held sources and gates on the divider's unselected cascodes, plate keepers in the pumps), and the whole sequence, clock stop included, in one transient.
+     - @@R21@@
+   * - 22
+     - The whole circuit cost 87 to 97 CPU s per simulated microsecond, 94% of it in the 217 transistors that move at 4 MHz or slower, and CI took 91 minutes on 8 cores.
+     - serious
+     - 169 transistors in place of 229: inverters at the controller boundary, clock gating for the switch drivers in the controller, pump-only drivers, one bias core for both comparators and an 11-device reset. The reset delay was cut from about 5 to 1.6 us, and each bench's simulated time is set by what must happen in it (CPU time page).
+     - First microsecond of the ``pce`` deck at -8 dBm, typical, old and new run side by side on one loaded machine: 112 s and 88 s (-21%). @@R22@@
+   * - 23
+     - Five benches included the kit's standard-cell netlist by the absolute path of one machine.
+     - minor
+     - The sign-off tool supplies the kit cells that a deck instantiates, so the includes were removed.
+     - No bench names a machine path (the before-stop check of the repository). CI on a clean clone: @@R23@@
+
+Expected stage count at each level
+----------------------------------
+
+The count that each named level settles at, from the settled core outputs at each count (``core_count`` at -18 and -13 dBm, the whole-circuit ``pce`` and ``sensitivity`` runs at -8, -13 and -3 dBm) against the thresholds U1 0.66 V, U2 1.51 V, D2 0.60 V and D3 1.29 V (30-sample means of ``thresholds`` at typical). Schematic, present core and match.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - slow_cold
+     - fast_hot
+   * - -18 dBm
+     - 1 (count 1 0.46 V, count 2 0.49 V)
+     - 1 (0.54 V, 0.37 V)
+     - 1 (0.39 V, 0.47 V)
+   * - -13 dBm
+     - 2 or 3 (count 2 1.16 V and falling at 20 us, count 3 1.31 V)
+     - 2 (count 2 0.90 V and falling, count 3 0.94 V)
+     - 2 or 3 (count 2 1.13 V, count 3 1.43 V)
+   * - -8 dBm
+     - 3 (count 2 1.79 V)
+     - 3 (count 2 1.91 V, count 3 2.35 V)
+     - 3 (count 2 1.64 V)
+   * - -3 dBm
+     - 3 (3.25 V)
+     - 3 (3.23 V)
+     - 3 (3.19 V)
+
+Counts 2 and 3 are both stable at -13 dBm at typical and fast_hot, because count 3 settles just above D3. Raising D3 above the count-3 output at -13 dBm with 10% to spare (about 1.6 V) keeps the -8 dBm level at count 3 at every corner (2.35 V at slow_cold) and is the next change to the divider. It is listed as pending.

@@ -1,6 +1,6 @@
 # MinWattHarvest
 
-MinWattHarvest is a 915 MHz differential RF energy-harvesting rectifier on IHP SG13G2 for the wake-up receiver of a battery-free sensor radio. Three cross-coupled differential-drive (CCDD) stages are stacked between ground and the output. Stage 1 is always in, and stages 2 and 3 are brought in by bypass switches as the output rises, so that no active stage holds more than about 1.1 V and the reverse leakage of unused stages is kept off the output. An rhigh sense divider, two instances of one hysteretic comparator, a power-on reset and a SystemVerilog stage-count controller choose the count. The main figure is power dynamic range: the span of available input power, within -20 to -3 dBm, over which power conversion efficiency into 100 kOhm stays at or above 20%.
+MinWattHarvest is a 915 MHz differential RF energy-harvesting rectifier on IHP SG13G2 for the wake-up receiver of a battery-free sensor radio. Three cross-coupled differential-drive (CCDD) stages are stacked between ground and the output. Stage 1 is always in, and stages 2 and 3 are brought in by bypass switches as the output rises, so that no active stage holds more than about 1.1 V and the reverse leakage of unused stages is kept off the output. Each switch is driven by a charge pump that rides on the switch's own source node, and the controller supplies the gated 4 MHz pump phases through kit inverters. An rhigh sense divider, two instances of one hysteretic comparator, a power-on reset and a SystemVerilog stage-count controller choose the count. The main figure is power dynamic range: the span of available input power, within -20 to -3 dBm, over which power conversion efficiency into 100 kOhm stays at or above 20%.
 
 ```
          off-chip                        rectifier core                              control rail (vdd)
@@ -9,12 +9,11 @@ MinWattHarvest is a 915 MHz differential RF energy-harvesting rectifier on IHP S
  (100 R|             | rfn | stage 2 | isolation, bypass 2, shunt 2  |   sense divider
   diff)+--[L, Q=30]--+-----| stage 1 |                      shunt 1  |   tap_up   tap_dn
                            +-----------------------------------------+     |         |
-                              ^ bypass drivers pumped from clk             up comparator, down comparator <- vref
-                              |                                            |  \ shunt       |
-                              +--- on2, on3 <---- stage-count controller <-+---------------+
+                              ^ switch pumps on the stage nodes            up comparator, down comparator <- vref
+                              |                                            |  \ shunt       |   (shared bias)
+                              +--- pump phases <- stage-count controller <-+---------------+
                                                    ^ clk 4 MHz   ^ rst_n (power-on reset)
 ```
-
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and was made by `.ci/run` (`signoff run signoff/harvester.toml`) on a clean clone of commit e305812 at the typical, slow_cold and fast_hot corners, with 30 mismatch samples for the offset. The figure shown is the worst over the corners, and "where" names the corner that set it. The table was written from that run's `values.csv` by `doc/results_table.py`. Rows marked not measured have no bench yet, or their bench cannot finish, and stand in `signoff/pending` with their reason.
@@ -54,7 +53,7 @@ Two commands set everything up and run on a fresh machine of this kind (they nee
 | `make run` | builds the controller for Icarus and runs the whole-circuit step test at typical (-18, -8 and -18 dBm), printing the final stage count of each dwell, the settling cycles and the output levels |
 | `make test` | what CI runs: builds everything from source, checks that the generated stress probes are current, runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
 
-`make sim BENCH=pce CORNER=slow_cold` runs one bench at one corner.
+`make sim BENCH=pce CORNER=slow_cold` runs one bench at one corner. `make recorded` runs the block and whole-circuit benches whose results the design review records, and `make crossings` runs each block's shortest bench at the crossings of the specified ranges. Neither is part of CI.
 
 ## Sign-off
 
