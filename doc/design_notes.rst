@@ -418,3 +418,56 @@ Power-on reset delay
 --------------------
 
 The reset delay of about 5 us was the first thing that every whole-circuit run from reset paid for, in each of its corners. With the shared comparator bias ready in 1.7 us at typical and 3.8 us at slow_cold (``startup``), the delay resistor was cut from 2.2 to 0.7 MOhm, and the reset is now released 2.5 us into a 1 us ramp at typical.
+
+PMOS-assist pump left behind by a fast output rise
+--------------------------------------------------
+
+Not fixed yet. In the ``stress`` bench the -3 dBm step arrives at count 1, where stage 3 is bypassed and its PMOS-assist pump, which rides on the output, is idle. The output then rises by almost 3 V in a few microseconds, but the pump's plates hang from the rail-domain phase nodes through their 10 fF capacitors and follow the output only through the clamp pair, which was made slow (0.15/1 um) so that the release pair can lift the gate once the phases stop. The clamp XMc1 of stage 3 then sees 3.62 V gate to drain at slow_cold and 2.39 V at fast_hot, and its rectifier XMr1 3.53 V at typical. The plates need a path that follows the source within a fraction of a microsecond while the pump is idle, without loading it while it runs, for example clamps as fast as those of the NMOS pump with a stronger release pair.
+
+Stress bench stopped after the clock stop
+-----------------------------------------
+
+Not fixed yet. At slow_cold and fast_hot the stress bench stops with "timestep too small" on the rail source's branch at 26.5 us, on the 1 ns edge of the -3 dBm step that follows the clock stop. The typical run finishes (3.53 V worst, on the pump of the previous note). With the clock held low every pump sits still, so the nodes that the pumps alone hold are only weakly tied to DC when the RF steps. The record up to that point gives the stress figures in the pending list.
+
+Attempts on the open rows
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempt
+     - Change
+     - Worst figure
+   * - sensitivity
+     - 1
+     - first cut (87 nH match, stage-held isolation with an NMOS assist)
+     - 0.71 V at slow_cold
+   * - sensitivity
+     - 2
+     - PMOS assists on the isolation switches, match recentred to 72 nH and 0.15 pF
+     - about 0.86 V at slow_cold (0.90 V and still falling at 20 us)
+   * - pce_m3
+     - 1
+     - first cut
+     - 16.96% at fast_hot
+   * - pce_m3
+     - 2
+     - match recentred on the large-signal admittance
+     - 20.27% at fast_hot (met)
+   * - pce_m8
+     - 1
+     - first cut
+     - 16.53% at slow_cold
+   * - pce_m8
+     - 2
+     - PMOS assists and the recentred match
+     - 34.7% at slow_cold (met)
+   * - stress
+     - 1
+     - first cut
+     - no figure, the bench stopped at 8.1 us
+   * - stress
+     - 2
+     - DC paths, one transient, lean pumps
+     - 3.53 V at typical; 3.62 V at slow_cold in the record up to 26.5 us

@@ -92,7 +92,7 @@ Second review
      - In reset, or before the clock starts, every switch was open, so stages 2 and 3 got no RF and stage 1 alone, unloaded, charged past 1.32 V at -3 dBm.
      - serious
      - Isolation switches are held closed by their own stage nodes and need no clock or rail. Only the bypasses are normally open, so reset and a stopped clock give three active stages.
-     - Isolation switches are transmission gates gated by their stage's top and bottom nodes, with pumped assists beside them while the clock runs, and the bypasses open without clock at count 3. The ``stress`` bench ends with -3 dBm after the clock has stopped at count 3, the switch state of reset too: @@R13@@ A run with reset held was not made separately.
+     - Isolation switches are transmission gates gated by their stage's top and bottom nodes, with pumped assists beside them while the clock runs, and the bypasses open without clock at count 3. The ``stress`` bench ends with -3 dBm after the clock has stopped at count 3, the switch state of reset too: at typical the run finishes and its worst figure comes earlier (3.53 V at 12.6 us), while at slow_cold and fast_hot it stops on the -3 dBm step after the clock stop, so this case is still open there (``stress`` row, pending). A run with reset held was not made separately.
    * - 14
      - The shunt pulls the output back below U(n) within about 60 ns, so a 4 MHz synchroniser samples the up signal about once in eleven periods, and settling can be late or missed.
      - serious
@@ -127,27 +127,27 @@ The first cut on transistors was reviewed from its netlists, benches, measuremen
      - At slow_cold the upper stages run at 0.36 V (count 2, -13 dBm) to 0.54 V (count 3, -8 dBm). Their isolation gates, driven only by the stage's own nodes and an NMOS assist under body bias, pass the RF swing only near bot, so the upper stages add little charge.
      - fatal
      - A PMOS assist with its gate pumped about the rail below top, beside the NMOS assist pumped about the rail above bot, so one of the two has nearly a rail of drive over the whole swing. The stage-held gate stays for the case with no clock or rail.
-     - Core bench ``core_count`` at slow_cold, stage voltages n1, n2 - n1 and vout - n2 before and after (87 nH match): count 2 at -13 dBm 0.766, 0.067, -0.009 V (0.824 V out) before, 0.693, 0.407, -0.009 V (1.091 V out) after; count 3 at -8 dBm 16.4% PCE before, 23.3% after. Whole circuit: @@R17@@
+     - Core bench ``core_count`` at slow_cold, stage voltages n1, n2 - n1 and vout - n2 before and after (87 nH match): count 2 at -13 dBm 0.766, 0.067, -0.009 V (0.824 V out) before, 0.693, 0.407, -0.009 V (1.091 V out) after; count 3 at -8 dBm 16.4% PCE before, 23.3% after. Whole circuit: ``pce`` at slow_cold and -8 dBm gives 34.7% (met). ``sensitivity`` at slow_cold settles at count 2 near 0.86 V (0.90 V and still falling at 20 us, so the record is refused), still under 1.0 V and pending, because the recentred match transforms about 7 kOhm while count 2 there presents about 21 kOhm.
    * - 18
      - At count 3 with the output at 2.9 V or more, the U1 multiplexer switch has its drain at 0.455 of the output and its gate at 0 V, so its gate to drain voltage is 1.35 V at 2.96 V out and 1.52 V at U3.
      - serious
      - The U1 tap reaches its switch through a thick-oxide cascode, as the D2 tap does, and every tap switch is thick oxide.
-     - Block bench ``divider_stress`` (counts 1 to 3, output swept to 3.5 V, three corners): every thin-oxide device stays at its select level (1.32 V at fast_hot), and the worst tap-derived pair is 1.275 V (U1 cascode, gate to drain, count 3, 3.5 V out). The ``stress`` row probes every MOS of the harvester: @@R18@@
+     - Block bench ``divider_stress`` (counts 1 to 3, output swept to 3.5 V, three corners): every thin-oxide device stays at its select level (1.32 V at fast_hot), and the worst tap-derived pair is 1.275 V (U1 cascode, gate to drain, count 3, 3.5 V out). The ``stress`` row probes every MOS of the harvester: 3.53 V at typical, on stage 3's PMOS-assist pump and not in the divider, so the row stays pending (finding 21).
    * - 19
      - PCE and sensitivity were read at a fixed time with no settling test, against output time constants of several microseconds, so a figure could be 5 to 20% off either way.
      - serious
      - ``measure/pce.py`` refuses a record whose output moves by 0.2% or more over the last output time constant (the criterion of ``measure/settle.py``), with the reason. The time constant is the load with the storage capacitors in series at the count used (1.5 us at count 3, 2.6 us at count 2). The averages span 915 RF periods, four clock cycles, so the clock ripple drops out. The ``pce`` deck is precharged near its settled level and records 3 us; ``sensitivity`` starts from rest and records its last 4.5 us.
-     - Unit tests: an exponential 4 time constants into its rise or fall is refused, one 12 time constants in passes with its known PCE of 40.0%, and a time constant longer than the record fails. Whole circuit: @@R19@@
+     - Unit tests: an exponential 4 time constants into its rise or fall is refused, one 12 time constants in passes with its known PCE of 40.0%, and a time constant longer than the record fails. Whole circuit: the ``pce`` records settled to within 0.0001% at -3 dBm at every corner and at -8 dBm at slow_cold. The ``sensitivity`` records at typical and slow_cold were refused as unsettled (2.5% and 11% over the last 2.6 us), because the loop removed its third stage late, and fast_hot settled at 1.13 V.
    * - 20
      - The match was centred on a small-signal admittance at count 2 and 1 V out. At -3 dBm count 3 presents 4.5 to 4.7 kOhm, so 38 to 45% of the power was reflected and PCE there was 17.0 to 17.5% at every corner.
      - fatal
      - The match was recentred from large-signal runs at the count that each level uses: 72 nH a side (Q of 30, was 87 nH) and a 0.15 pF trim (was 0.13 pF). The trade is given in the design notes.
-     - Block bench ``loss_budget`` at nine points (design notes, with the isolation switches of the first cut): at -3 dBm reflection fell from 38 to 45% to 17 to 27%, and PCE rose to 20.2 to 21.0%. Whole circuit: @@R20@@
+     - Block bench ``loss_budget`` at nine points (design notes, with the isolation switches of the first cut): at -3 dBm reflection fell from 38 to 45% to 17 to 27%, and PCE rose to 20.2 to 21.0%. Whole circuit: ``pce`` at -3 dBm gives 21.08% at typical, 20.87% at slow_cold and 20.27% at fast_hot, so ``pce_m3`` is met at every corner, with 0.27 points at fast_hot against the aim of 1 point.
    * - 21
      - The stress bench could not finish. Nodes with no DC path once their devices turn off floated under trapezoidal integration, and the deck's second transient could not reuse the co-simulation.
      - serious
      - A DC path for every node (rhigh keepers on the shunt level shifters' cascode nodes, held sources and gates on the divider's unselected cascodes, plate keepers in the pumps), and the whole sequence, clock stop included, in one transient.
-     - @@R21@@
+     - The bench now finishes at typical: 3.53 V worst (stage 3's PMOS-assist pump, 12.6 us) and 3.98 V of junction bias. At slow_cold and fast_hot it stops at 26.5 us on the -3 dBm step after the clock stop, and the record up to there reaches 3.62 and 2.39 V on the same pump. The ``stress`` and ``junction`` rows stay pending, and both faults are in the design notes.
    * - 22
      - The whole circuit cost 87 to 97 CPU s per simulated microsecond, 94% of it in the 217 transistors that move at 4 MHz or slower, and CI took 91 minutes on 8 cores.
      - serious
