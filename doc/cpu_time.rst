@@ -77,4 +77,56 @@ Each whole-circuit bench runs only as long as its measurement needs.
 CI
 --
 
-@@CI@@
+The clean-clone CI run of commit 37e0b33 took 3518 s (59 minutes) of wall time on 8 cores, with one other whole-circuit run beside it for its first 25 minutes. The minutes of each run below are wall minutes of its one ngspice thread, eight runs at a time, so they are close to its CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time
+     - typical
+     - slow_cold
+     - fast_hot
+   * - function
+     - 37 us
+     - 42.4
+     - 42.9
+     - 42.0
+   * - stress
+     - 29.5 us (26.5 us where it stops)
+     - 31.7
+     - 28.7
+     - 27.5
+   * - sensitivity (-13 dBm)
+     - 20 us
+     - 25.5
+     - 26.2
+     - 25.1
+   * - sensitivity (-15 dBm, stretch row)
+     - 20 us
+     - 19.3
+     - not run (typical only)
+     - not run (typical only)
+   * - pce (-8 dBm)
+     - 10 us
+     - 14.9
+     - 15.3
+     - 12.0
+   * - pce (-3 dBm)
+     - 10 us
+     - 12.7
+     - 12.6
+     - 11.7
+   * - rail
+     - 8 us
+     - 8.8
+     - not run (typical only)
+     - not run (typical only)
+   * - startup, comparator (30 samples), planted fault (30 samples)
+     - block benches
+     - under 2 in all
+     - under 1
+     - under 1
+
+The whole-circuit runs add up to about 400 CPU minutes, against 530 for the first cut and against the aim of 360. The function bench costs 69 s per simulated microsecond under CI's load. The wall time of 59 minutes misses the 50-minute budget, and both stay in the pending list (item cpu-per-us). The longest run, the function bench at 43 minutes, sets the floor of the wall time on any number of cores. On 2 cores the same runs would take about 3.4 hours, beyond CI's 2 hours, so a machine with fewer cores needs the cost cut further before it can run this CI.
+

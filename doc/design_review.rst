@@ -39,7 +39,7 @@ First review
      - With RF present and the rail down, the taps float to the output and the shunts cannot turn on, so at -3 dBm the output can pass 3.5 V.
      - serious
      - The count-3 divider legs conduct with their selects low. The state lies outside the specified rail range and is run once at typical.
-     - Not run yet on the whole circuit: the benches ``rail_down`` (-3 dBm with the rail held at 0 V) and ``rail_ramp`` (the 100 us ramp started after the RF) are written with every MOS probed, and are listed as pending. On the divider alone (``divider_rail_down``, typical and fast_hot, rail at 0 V, 3.5 V out) thin-oxide devices see at most 0.04 V and the thick-oxide cascodes 1.72 V gate to drain.
+     - Whole circuit with every MOS probed (``rail_down``, typical, -3 dBm, rail held at 0 V): the output reaches 3.26 V at 20 us, and stage 3's bypass NMOS sees 2.52 V gate to drain at 2.6 us while the stages charge unevenly, so the state overstresses a device and needs a backstop. The 100 us ramp after the RF (``rail_ramp``) is not run yet. Both stay pending. On the divider alone (``divider_rail_down``, typical and fast_hot, rail at 0 V, 3.5 V out) thin-oxide devices see at most 0.04 V and the thick-oxide cascodes 1.72 V gate to drain.
    * - 6
      - At -8 dBm the count-2 output sits on U2, so the final count differs between corners, and the climb to U2 alone can take 44 to 65 cycles.
      - serious
@@ -152,12 +152,12 @@ The first cut on transistors was reviewed from its netlists, benches, measuremen
      - The whole circuit cost 87 to 97 CPU s per simulated microsecond, 94% of it in the 217 transistors that move at 4 MHz or slower, and CI took 91 minutes on 8 cores.
      - serious
      - 169 transistors in place of 229: inverters at the controller boundary, clock gating for the switch drivers in the controller, pump-only drivers, one bias core for both comparators and an 11-device reset. The reset delay was cut from about 5 to 1.6 us, and each bench's simulated time is set by what must happen in it (CPU time page).
-     - First microsecond of the ``pce`` deck at -8 dBm, typical, old and new run side by side on one loaded machine: 112 s and 88 s (-21%). @@R22@@
+     - First microsecond of the ``pce`` deck at -8 dBm, typical, old and new run side by side on one loaded machine: 112 s and 88 s (-21%). The clean-clone CI run of 37e0b33 took 59 minutes on 8 cores and about 400 CPU minutes (530 before), and the function bench cost 69 s per simulated microsecond there, so the aims of 60 s, 360 CPU minutes and 50 minutes are still missed and listed as pending.
    * - 23
      - Five benches included the kit's standard-cell netlist by the absolute path of one machine.
      - minor
      - The sign-off tool supplies the kit cells that a deck instantiates, so the includes were removed.
-     - No bench names a machine path (the before-stop check of the repository). CI on a clean clone: @@R23@@
+     - No bench names a machine path (the before-stop check of the repository). CI on a clean clone of 37e0b33 passed with every bench reading its cells from the sign-off tool.
 
 Expected stage count at each level
 ----------------------------------

@@ -16,23 +16,23 @@ MinWattHarvest is a 915 MHz differential RF energy-harvesting rectifier on IHP S
 ```
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by `.ci/run` (`signoff run signoff/harvester.toml`) on a clean clone of commit e305812 at the typical, slow_cold and fast_hot corners, with 30 mismatch samples for the offset. The figure shown is the worst over the corners, and "where" names the corner that set it. The table was written from that run's `values.csv` by `doc/results_table.py`. Rows marked not measured have no bench yet, or their bench cannot finish, and stand in `signoff/pending` with their reason.
+Every figure below comes from the schematic (no block is drawn yet) and was made by `.ci/run` (`signoff run signoff/harvester.toml`) on a clean clone of commit 37e0b33 at the typical, slow_cold and fast_hot corners, with 30 mismatch samples for the offset. The figure shown is the worst over the corners, and "where" names the corner that set it. The table was written from that run's `values.csv` by `doc/results_table.py`. A row marked not measured has no bench yet, or gave no value at one corner or more, and stands in `signoff/pending` with its reason and the figures that were measured.
 
 | row | limit | figure | status | where | source | run |
 |---|---|---|---|---|---|---|
-| function_tt | at most 0 errors | 0 | met | tt | schematic | CI run of e305812, 2026-12-23 |
-| function | at most 0 errors | 0 | met | tt | schematic | CI run of e305812, 2026-12-23 |
-| settling | at most 32 cycles | 21.5 | met | fast_hot | schematic | CI run of e305812, 2026-12-23 |
-| loop_stability | at most 0 changes | 0 | met | tt | schematic | CI run of e305812, 2026-12-23 |
-| sensitivity | at least 1 V | 0.7073 | missed | slow_cold pin_dbm=-13 | schematic | CI run of e305812, 2026-12-23 |
-| pce_m8 | at least 25 % | 16.53 | missed | slow_cold pin_dbm=-8 | schematic | CI run of e305812, 2026-12-23 |
-| pce_m3 | at least 20 % | 16.96 | missed | fast_hot pin_dbm=-3 | schematic | CI run of e305812, 2026-12-23 |
+| function_tt | at most 0 errors | 0 | met | tt | schematic | CI run of 37e0b33, 2026-12-23 |
+| function | at most 0 errors | 0 | met | tt | schematic | CI run of 37e0b33, 2026-12-23 |
+| settling | at most 32 cycles | 18.5 | met | tt | schematic | CI run of 37e0b33, 2026-12-23 |
+| loop_stability | at most 0 changes | 0 | met | tt | schematic | CI run of 37e0b33, 2026-12-23 |
+| sensitivity | at least 1 V | not measured | open | | | see signoff/pending |
+| pce_m8 | at least 25 % | 34.72 | met | slow_cold pin_dbm=-8 | schematic | CI run of 37e0b33, 2026-12-23 |
+| pce_m3 | at least 20 % | 20.27 | met | fast_hot pin_dbm=-3 | schematic | CI run of 37e0b33, 2026-12-23 |
 | pdr | at least 10 dB | not measured | open | | | see signoff/pending |
 | stress | at most 1.32 V | not measured | open | | | see signoff/pending |
 | junction | at most 12 V | not measured | open | | | see signoff/pending |
-| offset | at most 5 mV | 2.774 | met | tt, sigma of 30 samples | schematic | CI run of e305812, 2026-12-23 |
+| offset | at most 5 mV | 2.773 | met | tt, sigma of 30 samples | schematic | CI run of 37e0b33, 2026-12-23 |
 | rail_current | at most 4 uA | not measured | open | | | see signoff/pending |
-| startup | at most 20 us | 7.165 | met | slow_cold | schematic | CI run of e305812, 2026-12-23 |
+| startup | at most 20 us | 3.77 | met | slow_cold | schematic | CI run of 37e0b33, 2026-12-23 |
 | model_agreement | at most 8 % | not measured | open | | | see signoff/pending |
 | logic_bench | at most 0 failures | not measured | open | | | see signoff/pending |
 | logic_reset | at most 0 outputs | not measured | open | | | see signoff/pending |
@@ -40,9 +40,9 @@ Every figure below comes from the schematic (no block is drawn yet) and was made
 | flow_slack_slow | at least 0 ns | not measured | open | | | see signoff/pending |
 | flow_slack_fast | at least 0 ns | not measured | open | | | see signoff/pending |
 | pdr_stretch | at least 14 dB (stretch) | not measured | open | | | see signoff/pending |
-| sensitivity_stretch | at least 1 V (stretch) | 0.7191 | missed | tt pin_dbm=-15 | schematic | CI run of e305812, 2026-12-23 |
+| sensitivity_stretch | at least 1 V (stretch) | 1.005 | met | tt pin_dbm=-15 | schematic | CI run of 37e0b33, 2026-12-23 |
 
-Other figures of the same run: the final stage counts at -18, -8 and -18 dBm are 1, 3 and 1 at every corner, settling takes 17.5 cycles at typical, and the analog blocks draw 1.45 uA from the control rail at typical, 1.2 V and -18 dBm with the clock running (rail bench, before the controller's share, whose routed power report does not exist yet). The thresholds are U1 0.66 V, U2 1.5 V, U3 3.35 V, D2 0.61 V and D3 1.3 V against vref 0.3 V, and the expected counts at typical at -18, -13, -8 and -3 dBm are 1, 2, 3 and 3. At fast_hot, -13 dBm settles at count 3 (1.35 V); the table of expected counts by corner belongs to the datasheet, which is not written yet. That CI run took 91 minutes on 8 cores, against an aim of 30; the CPU time page gives the cost of each bench.
+Other figures of the same run: the final stage counts at -18, -8 and -18 dBm are 1, 3 and 1 at every corner, and settling takes 17.5 to 18.5 cycles. PCE at -8 dBm is 37.8, 34.7 and 35.8% and at -3 dBm 21.1, 20.9 and 20.3% at typical, slow_cold and fast_hot, each from a settled record. The sensitivity row has a value at fast_hot only (1.13 V at count 2): the typical and slow_cold records were refused as unsettled at 20 us, and slow_cold settles near 0.86 V. The stress bench finishes at typical with 3.53 V (stage 3's PMOS-assist pump) and 3.98 V of junction bias, and stops at 26.5 us at the other two corners. The analog blocks draw 1.35 uA from the control rail at typical, 1.2 V and -8 dBm at count 3 with the clock running (rail bench, before the controller's share, whose routed power report does not exist yet). The thresholds are U1 0.66 V, U2 1.51 V, U3 3.35 V, D2 0.60 V and D3 1.29 V against vref 0.3 V (30-sample means), and the expected count at each level and corner is tabulated in the design review. That CI run took 59 minutes on 8 cores and about 400 CPU minutes; the CPU time page gives the cost of each bench.
 
 ## Use
 
