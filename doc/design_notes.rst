@@ -93,7 +93,7 @@ Match recentred on the large-signal admittance
 
 The first match was centred on the core's small-signal admittance at count 2 and 1 V out, a state that the circuit never runs in. The block bench ``loss_budget`` drives the core at a fixed count through the fixture's source and match, starts it near its settled state and splits the available power over the last microsecond into the reflected part, the inductor loss, the power into the core and the load power. Only the -3 dBm points passed the 0.2% settling test (drift column), so the other figures may read a few percent low. It also gives the fundamental input admittance at the core's pins. With 87 nH a side and the 0.13 pF trim the core presents 10.8 to 12.2 kOhm in parallel with 0.17 to 0.18 pF at count 2 and -13 dBm (typical and fast_hot), but 4.5 to 4.7 kOhm in parallel with 0.21 to 0.22 pF at count 3 and -3 dBm at every corner, trim included. The capacitance rises with drive as much as it changes with the count, so the old centre reflected 38 to 45% of the power at -3 dBm and left 17.0 to 17.5% PCE there at every corner, while -13 dBm had 23 to 27% of output margin at typical and fast_hot.
 
-The match is now 72 nH a side (Q of 30) with a 0.15 pF trim (``XCtrim``, 10 um square). This centre lies between the two states. It lowers the reflection at -3 dBm to 17 to 27% and lifts the PCE there to 20.2 to 21.0%, and it costs -13 dBm about 9% of its output at fast_hot (1.23 to 1.12 V), which is still 12% over 1.0 V. A smaller trim would move more margin to -3 dBm. A linear model of the measured admittances says that -13 dBm at fast_hot then loses about 0.05 V for every 5 fF while -3 dBm gains under a point. The same model overstated the gain of the move to 72 nH by about a factor of two (25.1% predicted at typical and -3 dBm, 21.0% simulated), because the rectifier's own efficiency there fell from 37 to 33% as its drive rose. A smaller trim has not been simulated. The price of this centre is paid at slow_cold, where count 2 at -13 dBm presents about 21 kOhm against the 7 kOhm that 72 nH transforms to the source. With the present core the closed loop there settles near 0.86 V (``sensitivity``, slow_cold), below the 1.0 V that the specification asks, while fast_hot keeps 0.27 points of PCE at -3 dBm. A fixed inductor cannot serve both states, so the next step is a part of the trim switched with the count.
+The match is now 72 nH a side (Q of 30) with a 0.15 pF trim (``XCtrim``, 10 um square). This centre lies between the two states. It lowers the reflection at -3 dBm to 17 to 27% and lifts the PCE there to 20.2 to 21.0%, and it costs -13 dBm about 9% of its output at fast_hot (1.23 to 1.12 V), which is still 12% over 1.0 V. A smaller trim would move more margin to -3 dBm. A linear model of the measured admittances says that -13 dBm at fast_hot then loses about 0.05 V for every 5 fF while -3 dBm gains under a point. The same model overstated the gain of the move to 72 nH by about a factor of two (25.1% predicted at typical and -3 dBm, 21.0% simulated), because the rectifier's own efficiency there fell from 37 to 33% as its drive rose. A smaller trim has not been simulated. With the first cut's switches the price of this centre was paid at slow_cold, where count 2 at -13 dBm presented about 21 kOhm against the 7 kOhm that 72 nH transforms to the source. With the PMOS assists in place count 2 presents 13 kOhm there and reflects 1.5% (last table), so the match no longer limits that point on the core bench. The closed loop there still falls short of 1.0 V, for the reason traced in a later note, and fast_hot keeps 0.27 points of PCE at -3 dBm.
 
 The block bench ``loss_budget`` (schematic, reltol=1e-4, gear, 20 ps steps) gave these figures, as shares of the available power over the last microsecond. These runs were made with the first cut's isolation switches, before the PMOS assists of the next note were added, and only the three typical points have been rerun on the present core (last table). Input R and C are the parallel equivalent of the differential fundamental at the core's pins, trim included.
 
@@ -333,12 +333,13 @@ The trim is shared by every count, so the count-to-count step in input capacitan
 
 The bench starts the storage, the coupling capacitors, the switch gates and the shunt level shifters at their settled voltages, and judges the drift of the output over the last time constant (100 kOhm times the storage in series, 2.6 us at count 2 and 1.5 us at count 3). Even so, every run starts with a sag of 2 to 11% that recovers within about 1.3 us, and its cause is not found yet. With the new match the -3 dBm points pass the 0.2% test at every corner. The others do not, and their last-microsecond figures read up to 2% of output below the value extrapolated from the end of the run at typical and fast_hot. The slow_cold points at -13 and -8 dBm are further from settled, because the upper stages barely conduct there (n2 ends above the output at -8 dBm).
 
-The three typical points rerun on the present core (``loss_budget``, typical, 72 nH and 0.15 pF, PMOS assists in place) give the budget below. None of them passed the settling test (drift 2 to 6% over the last time constant, each still rising), so the outputs are low by up to a few percent. The divider takes 0.45% of the load current by its 22 MOhm string, so it and the idle shunts take under 0.5% of the load power and are left out of the table.
+The nine points rerun on the present core (``loss_budget``, 72 nH and 0.15 pF, PMOS assists in place) give the budget below. Only fast_hot at -3 dBm passed the settling test, and every other point was still rising (drift column), so those outputs read low, by up to about 15% at slow_cold and -13 dBm. The divider takes 0.45% of the load current by its 22 MOhm string, so it and the idle shunts take under 0.5% of the load power and are left out of the table.
 
 .. list-table::
    :header-rows: 1
 
-   * - level (dBm)
+   * - corner
+     - level (dBm)
      - count
      - output (V)
      - drift (%)
@@ -348,7 +349,8 @@ The three typical points rerun on the present core (``loss_budget``, typical, 72
      - PCE (%)
      - input R (kOhm)
      - input C (pF)
-   * - -13
+   * - tt
+     - -13
      - 2
      - 1.284
      - 3.7
@@ -358,7 +360,8 @@ The three typical points rerun on the present core (``loss_budget``, typical, 72
      - 32.9
      - 12.57
      - 0.197
-   * - -8
+   * - tt
+     - -8
      - 3
      - 2.414
      - 5.9
@@ -368,7 +371,8 @@ The three typical points rerun on the present core (``loss_budget``, typical, 72
      - 36.8
      - 5.87
      - 0.218
-   * - -3
+   * - tt
+     - -3
      - 3
      - 3.232
      - 2.1
@@ -378,6 +382,72 @@ The three typical points rerun on the present core (``loss_budget``, typical, 72
      - 20.8
      - 4.22
      - 0.237
+   * - slow_cold
+     - -13
+     - 2
+     - 1.173
+     - 15.7
+     - 1.5
+     - 34.1
+     - 36.6
+     - 27.5
+     - 13.09
+     - 0.211
+   * - slow_cold
+     - -8
+     - 3
+     - 2.258
+     - 12.7
+     - 11.6
+     - 19.4
+     - 36.6
+     - 32.2
+     - 5.93
+     - 0.227
+   * - slow_cold
+     - -3
+     - 3
+     - 3.217
+     - 2.7
+     - 25.9
+     - 13.9
+     - 39.4
+     - 20.7
+     - 4.16
+     - 0.243
+   * - fast_hot
+     - -13
+     - 2
+     - 1.118
+     - 3.8
+     - 23.0
+     - 20.1
+     - 31.6
+     - 25.0
+     - 11.55
+     - 0.183
+   * - fast_hot
+     - -8
+     - 3
+     - 2.342
+     - 1.9
+     - 4.2
+     - 17.9
+     - 43.1
+     - 34.6
+     - 5.65
+     - 0.209
+   * - fast_hot
+     - -3
+     - 3
+     - 3.150
+     - 0.6
+     - 16.9
+     - 14.0
+     - 49.0
+     - 19.8
+     - 4.11
+     - 0.229
 
 Controller boundary cells
 -------------------------
@@ -423,6 +493,11 @@ PMOS-assist pump left behind by a fast output rise
 --------------------------------------------------
 
 Not fixed yet. In the ``stress`` bench the -3 dBm step arrives at count 1, where stage 3 is bypassed and its PMOS-assist pump, which rides on the output, is idle. The output then rises by almost 3 V in a few microseconds, but the pump's plates hang from the rail-domain phase nodes through their 10 fF capacitors and follow the output only through the clamp pair, which was made slow (0.15/1 um) so that the release pair can lift the gate once the phases stop. The clamp XMc1 of stage 3 then sees 3.62 V gate to drain at slow_cold and 2.39 V at fast_hot, and its rectifier XMr1 3.53 V at typical. The plates need a path that follows the source within a fraction of a microsecond while the pump is idle, without loading it while it runs, for example clamps as fast as those of the NMOS pump with a stronger release pair.
+
+Sensitivity at slow_cold, closed loop against the core
+------------------------------------------------------
+
+Not traced yet. From rest at -13 dBm and slow_cold the closed loop reaches count 2 from count 3 and then falls towards about 0.86 V (0.90 V at 20 us), while the core bench started at count 2 rises past 1.17 V and is still rising (``loss_budget``, slow_cold). The difference lies in what the closed loop has done before, a stage 3 that was active and then bypassed. An assist of stage 3 left partly on after its phases stop would hang the stage's coupling capacitors across the input, so the release of the PMOS-assist pump at slow_cold is the first thing to check.
 
 Stress bench stopped after the clock stop
 -----------------------------------------
