@@ -53,6 +53,7 @@ recorded: rtl
 	$(RECORDED) cosim_check --corner tt,slow_cold,fast_hot
 	$(RECORDED) switch_release --corner tt,slow_cold,fast_hot
 	$(RECORDED) switch_stress --corner fast_hot
+	$(RECORDED) stage_removal --corner tt,slow_cold --at pin_dbm=-13
 	$(MAKE) loss-budget
 
 # loss budget at each level's count, each run started near its own settled state

@@ -1,0 +1,89 @@
+stage 3 removed: the core at count 3, then count 2 from t_remove, at one input level
+.param count=2 t_remove=1u
+.param pin_dbm=-13
+.param stages={count}
+.param level={pin_dbm}
+.param pin={1e-3*pwr(10, level/10)}
+.param amp={sqrt(800*pin)/2}
+.param freq=915e6
+.param lmatch=72n
+.param rloss={2*3.14159265*freq*lmatch/30}
+.param vguess={sqrt(pin*0.3*1e5)}
+.param vtrip=10
+.csparam pin={pin}
+
+.include $ROOT/design/rectifier_core.spice
+
+* source and match
+vsp sp 0 sin(0 {amp} {freq} 0 0 0)
+vsn sn 0 sin(0 {amp} {freq} 0 0 180)
+rsp sp ap 50
+rsn sn an 50
+lp ap bp {lmatch}
+ln an bn {lmatch}
+rlp bp rfp {rloss}
+rln bn rfn {rloss}
+
+* supplies
+vddl vddl 0 {vdd}
+
+* pump phases through kit cells
+vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 124n 250n)
+rclk clk_src clk_in 1k
+xclkn clkn clk_in vddl 0 sg13g2_inv_1
+xclkp clkp clkn vddl 0 sg13g2_inv_1
+von2 en_on2_src 0 {stages >= 2 ? vdd : 0}
+vby2 en_by2_src 0 {stages >= 2 ? 0 : vdd}
+von3 en_on3_src 0 pwl(0 {vdd} {t_remove} {vdd} {t_remove + 1n} 0)
+vby3 en_by3_src 0 pwl(0 0 {t_remove} 0 {t_remove + 1n} {vdd})
+ron2 en_on2_src en_on2 1k
+rby2 en_by2_src en_by2 1k
+ron3 en_on3_src en_on3 1k
+rby3 en_by3_src en_by3 1k
+xnon2a non2a en_on2 clkp vddl 0 sg13g2_nand2_1
+xnon2b non2b en_on2 clkn vddl 0 sg13g2_nand2_1
+xnby2a nby2a en_by2 clkp vddl 0 sg13g2_nand2_1
+xnby2b nby2b en_by2 clkn vddl 0 sg13g2_nand2_1
+xnon3a non3a en_on3 clkp vddl 0 sg13g2_nand2_1
+xnon3b non3b en_on3 clkn vddl 0 sg13g2_nand2_1
+xnby3a nby3a en_by3 clkp vddl 0 sg13g2_nand2_1
+xnby3b nby3b en_by3 clkn vddl 0 sg13g2_nand2_1
+xion2a on2_a non2a vddl 0 sg13g2_inv_1
+xion2b on2_b non2b vddl 0 sg13g2_inv_1
+xiby2a by2_a nby2a vddl 0 sg13g2_inv_1
+xiby2b by2_b nby2b vddl 0 sg13g2_inv_1
+xion3a on3_a non3a vddl 0 sg13g2_inv_1
+xion3b on3_b non3b vddl 0 sg13g2_inv_1
+xiby3a by3_a nby3a vddl 0 sg13g2_inv_1
+xiby3b by3_b nby3b vddl 0 sg13g2_inv_1
+
+* shunt from a divider into a kit cell, tripping near vtrip
+rtop vout tap {10meg*(1-0.55/vtrip)}
+rbot tap 0 {10meg*0.55/vtrip}
+xbufsh shunt tap vddl 0 sg13g2_buf_1
+
+* core and load
+xcore rfp rfn vout n1 n2 shunt on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b 0 rectifier_core
+rload vout 0 100k
+
+.param v1={stages == 1 ? vguess : vguess/stages}
+.param v2={stages == 3 ? 2*vguess/3 : vguess}
+
+* precharge, the inner plates of the storage capacitors included
+.ic v(n1)={v1} v(n2)={v2} v(vout)={vguess}
+.ic v(xcore.xcs1.1)={v1} v(xcore.xcs2.1)={v2} v(xcore.xcs3.1)={vguess}
+
+.control
+set num_threads=1
+save v(vout) v(n1) v(n2) v(xcore.xswitch3.gate_p) v(xcore.xswitch3.gate_n) v(xcore.xswitch3.bypass_gate)
+tran 20p 4u 0 20p uic
+let gate_p_below_top = v(vout) - v(xcore.xswitch3.gate_p)
+let gate_n_above_bot = v(xcore.xswitch3.gate_n) - v(n2)
+meas tran vout_before avg v(vout) from=0.8u to=1u
+meas tran vout_end avg v(vout) from=3.8u to=4u
+meas tran vout_mid avg v(vout) from=2.8u to=3u
+meas tran gate_p_before avg gate_p_below_top from=0.8u to=1u
+meas tran gate_p_after avg gate_p_below_top from=3.8u to=4u
+meas tran gate_n_after avg gate_n_above_bot from=3.8u to=4u
+.endc
+.end
