@@ -497,7 +497,7 @@ Not fixed yet. In the ``stress`` bench the -3 dBm step arrives at count 1, where
 Sensitivity at slow_cold, closed loop against the core
 ------------------------------------------------------
 
-Not traced yet. From rest at -13 dBm and slow_cold the closed loop reaches count 2 from count 3 and then falls towards about 0.86 V (0.90 V at 20 us), while the core bench started at count 2 rises past 1.17 V and is still rising (``loss_budget``, slow_cold). The difference lies in what the closed loop has done before, a stage 3 that was active and then bypassed. The core bench ``stage_removal`` repeats that on the core alone, count 3 for 1 us and then count 2 at -13 dBm. At slow_cold the output rises from 0.93 to 1.28 V by 4 us after the removal, and stage 3's assist gates are released (the PMOS gate 0.11 V above top, the NMOS gate at bot), so the removal itself is sound on the core. The shortfall therefore comes from a block outside the core in the closed loop, and a run that records the count, the stage nodes and the up and down comparators (``sensitivity_trace``) is the next step.
+Not traced yet. From rest at -13 dBm and slow_cold the closed loop reaches count 2 from count 3 and then falls towards about 0.86 V (0.90 V at 20 us), while the core bench started at count 2 rises past 1.17 V and is still rising (``loss_budget``, slow_cold). The difference lies in what the closed loop has done before, a stage 3 that was active and then bypassed. The core bench ``stage_removal`` repeats that on the core alone, count 3 for 1 us and then count 2 at -13 dBm. At slow_cold the output rises from 0.93 to 1.28 V by 4 us after the removal, and stage 3's assist gates are released (the PMOS gate 0.11 V above top, the NMOS gate at bot), so the removal itself is sound on the core. The closed-loop run with the count, the stage nodes and both comparators recorded (``sensitivity_trace``, slow_cold) removes stage 3 at 4.1 us and then holds count 2 with no shunt pulse and no down request. The output peaks at 1.09 V at 8 us, sags to 1.04 V at 16 us and then falls to 0.91 V at 20 us, while stage 1 stays near 0.69 V and stage 2 falls from 0.40 to 0.26 V. So stage 2 loses its drive slowly once it runs alone above stage 1, over longer than the 4 us of the core run. A pump node of stage 2 that is held only by leakage at -40 C is the first suspect, and a longer core run at count 2 with the pump nodes recorded is the next step.
 
 Stress bench stopped after the clock stop
 -----------------------------------------

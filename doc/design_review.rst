@@ -127,7 +127,7 @@ The first cut on transistors was reviewed from its netlists, benches, measuremen
      - At slow_cold the upper stages run at 0.36 V (count 2, -13 dBm) to 0.54 V (count 3, -8 dBm). Their isolation gates, driven only by the stage's own nodes and an NMOS assist under body bias, pass the RF swing only near bot, so the upper stages add little charge.
      - fatal
      - A PMOS assist with its gate pumped about the rail below top, beside the NMOS assist pumped about the rail above bot, so one of the two has nearly a rail of drive over the whole swing. The stage-held gate stays for the case with no clock or rail.
-     - Core bench ``core_count`` at slow_cold, stage voltages n1, n2 - n1 and vout - n2 before and after (87 nH match): count 2 at -13 dBm 0.766, 0.067, -0.009 V (0.824 V out) before, 0.693, 0.407, -0.009 V (1.091 V out) after; count 3 at -8 dBm 16.4% PCE before, 23.3% after. Whole circuit: ``pce`` at slow_cold and -8 dBm gives 34.7% (met). ``sensitivity`` at slow_cold settles at count 2 near 0.86 V (0.90 V and still falling at 20 us, so the record is refused), still under 1.0 V and pending. On the core bench count 2 at that point passes 1.17 V and still rises (``loss_budget``, slow_cold), so the closed loop loses it after the removal of stage 3 (design notes).
+     - Core bench ``core_count`` at slow_cold, stage voltages n1, n2 - n1 and vout - n2 before and after (87 nH match): count 2 at -13 dBm 0.766, 0.067, -0.009 V (0.824 V out) before, 0.693, 0.407, -0.009 V (1.091 V out) after; count 3 at -8 dBm 16.4% PCE before, 23.3% after. Whole circuit: ``pce`` at slow_cold and -8 dBm gives 34.7% (met). ``sensitivity`` at slow_cold settles at count 2 near 0.86 V (0.90 V and still falling at 20 us, so the record is refused), still under 1.0 V and pending. On the core bench count 2 at that point passes 1.17 V and still rises (``loss_budget``, slow_cold), and the closed loop reaches 1.09 V before stage 2 slowly loses its drive (``sensitivity_trace``, design notes).
    * - 18
      - At count 3 with the output at 2.9 V or more, the U1 multiplexer switch has its drain at 0.455 of the output and its gate at 0 V, so its gate to drain voltage is 1.35 V at 2.96 V out and 1.52 V at U3.
      - serious

@@ -42,7 +42,7 @@ Every figure below comes from the schematic (no block is drawn yet) and was made
 | pdr_stretch | at least 14 dB (stretch) | not measured | open | | | see signoff/pending |
 | sensitivity_stretch | at least 1 V (stretch) | 1.005 | met | tt pin_dbm=-15 | schematic | CI run of 37e0b33, 2026-12-23 |
 
-Other figures of the same run: the final stage counts at -18, -8 and -18 dBm are 1, 3 and 1 at every corner, and settling takes 17.5 to 18.5 cycles. PCE at -8 dBm is 37.8, 34.7 and 35.8% and at -3 dBm 21.1, 20.9 and 20.3% at typical, slow_cold and fast_hot, each from a settled record. The sensitivity row has a value at fast_hot only (1.13 V at count 2): the typical and slow_cold records were refused as unsettled at 20 us, and slow_cold falls towards about 0.86 V after its removal of stage 3, although the core alone at count 2 passes 1.17 V there. The stress bench finishes at typical with 3.53 V (stage 3's PMOS-assist pump) and 3.98 V of junction bias, and stops at 26.5 us at the other two corners. The analog blocks draw 1.35 uA from the control rail at typical, 1.2 V and -8 dBm at count 3 with the clock running (rail bench, before the controller's share, whose routed power report does not exist yet). The thresholds are U1 0.66 V, U2 1.51 V, U3 3.35 V, D2 0.60 V and D3 1.29 V against vref 0.3 V (30-sample means), and the expected count at each level and corner is tabulated in the design review. That CI run took 59 minutes on 8 cores and about 400 CPU minutes; the CPU time page gives the cost of each bench.
+Other figures of the same run: the final stage counts at -18, -8 and -18 dBm are 1, 3 and 1 at every corner, and settling takes 17.5 to 18.5 cycles. PCE at -8 dBm is 37.8, 34.7 and 35.8% and at -3 dBm 21.1, 20.9 and 20.3% at typical, slow_cold and fast_hot, each from a settled record. The sensitivity row has a value at fast_hot only (1.13 V at count 2): the typical and slow_cold records were refused as unsettled at 20 us, and at slow_cold the output peaks at 1.09 V at count 2 and then falls as stage 2 slowly loses its drive (design notes). The stress bench finishes at typical with 3.53 V (stage 3's PMOS-assist pump) and 3.98 V of junction bias, and stops at 26.5 us at the other two corners. The analog blocks draw 1.35 uA from the control rail at typical, 1.2 V and -8 dBm at count 3 with the clock running (rail bench, before the controller's share, whose routed power report does not exist yet). The thresholds are U1 0.66 V, U2 1.51 V, U3 3.35 V, D2 0.60 V and D3 1.29 V against vref 0.3 V (30-sample means), and the expected count at each level and corner is tabulated in the design review. That CI run took 59 minutes on 8 cores and about 400 CPU minutes; the CPU time page gives the cost of each bench.
 
 ## Use
 
