@@ -57,8 +57,8 @@ let thick_down = max(thick_down, vecmax(abs(v(xdown.d2)-v(xdown.d2_low))))
 let thick_down = max(thick_down, vecmax(abs(v(off)-v(dn_down))))
 let thick_down = max(thick_down, vecmax(abs(v(off)-v(xdown.d2_low))))
 let thick_down = max(thick_down, vecmax(abs(v(xdown.d2_low)-v(dn_down))))
-let thick_down = max(thick_down, vecmax(abs(v(off)-v(xdown.d3))))
-let thick_down = max(thick_down, vecmax(abs(v(xdown.d3)-v(dn_down))))
+let thick_down = max(thick_down, vecmax(abs(v(off)-v(xdown.u2))))
+let thick_down = max(thick_down, vecmax(abs(v(xdown.u2)-v(dn_down))))
 let thin_down = max(thin_down, vecmax(abs(v(dn_down)-v(off))))
 let thin_down = max(thin_down, vecmax(abs(v(dn_down)-v(xdown.gate_d2))))
 let thin_down = max(thin_down, vecmax(abs(v(xdown.gate_d2)-v(off))))

@@ -12,7 +12,7 @@ vout3 drive3 0 dc 2.345 pwl(0 2.345 1u 2.345 1.005u 3.5)
 rout3 drive3 out3 1k
 vout4 drive4 0 dc 0.915 pwl(0 0.915 1u 0.915 1.005u 0.5795)
 rout4 drive4 out4 1k
-vout5 drive5 0 dc 1.95 pwl(0 1.95 1u 1.95 1.005u 1.235)
+vout5 drive5 0 dc 2.25 pwl(0 2.25 1u 2.25 1.005u 1.425)
 rout5 drive5 out5 1k
 
 * select levels through standard cells
@@ -78,10 +78,10 @@ let fin = v(dn4)[10]
 set fin_4 = "$&fin"
 let err = 100*(v(dn4)[10]/v(out4)[10]*0.61/0.3 - 1)
 set err_d2 = "$&err"
-dc vout5 1.95 1.235 -0.0715
+dc vout5 2.25 1.425 -0.0825
 let fin = v(dn5)[10]
 set fin_5 = "$&fin"
-let err = 100*(v(dn5)[10]/v(out5)[10]*1.3/0.3 - 1)
+let err = 100*(v(dn5)[10]/v(out5)[10]*1.5/0.3 - 1)
 set err_d3 = "$&err"
 
 * step response

@@ -77,8 +77,8 @@ let thick_count1 = max(thick_count1, vecmax(abs(v(xcount1.d2)-v(xcount1.d2_low))
 let thick_count1 = max(thick_count1, vecmax(abs(v(lo)-v(dn_count1))))
 let thick_count1 = max(thick_count1, vecmax(abs(v(lo)-v(xcount1.d2_low))))
 let thick_count1 = max(thick_count1, vecmax(abs(v(xcount1.d2_low)-v(dn_count1))))
-let thick_count1 = max(thick_count1, vecmax(abs(v(lo)-v(xcount1.d3))))
-let thick_count1 = max(thick_count1, vecmax(abs(v(xcount1.d3)-v(dn_count1))))
+let thick_count1 = max(thick_count1, vecmax(abs(v(lo)-v(xcount1.u2))))
+let thick_count1 = max(thick_count1, vecmax(abs(v(xcount1.u2)-v(dn_count1))))
 let thick_count1 = max(thick_count1, vecmax(abs(v(hi)-v(dn_count1))))
 let thin_count1 = max(thin_count1, vecmax(abs(v(dn_count1)-v(lo))))
 let thin_count1 = max(thin_count1, vecmax(abs(v(dn_count1)-v(xcount1.gate_d2))))
@@ -127,8 +127,8 @@ let thick_count2 = max(thick_count2, vecmax(abs(v(hi)-v(dn_count2))))
 let thick_count2 = max(thick_count2, vecmax(abs(v(hi)-v(xcount2.d2_low))))
 let thick_count2 = max(thick_count2, vecmax(abs(v(xcount2.d2_low)-v(dn_count2))))
 let thick_count2 = max(thick_count2, vecmax(abs(v(lo)-v(dn_count2))))
-let thick_count2 = max(thick_count2, vecmax(abs(v(lo)-v(xcount2.d3))))
-let thick_count2 = max(thick_count2, vecmax(abs(v(xcount2.d3)-v(dn_count2))))
+let thick_count2 = max(thick_count2, vecmax(abs(v(lo)-v(xcount2.u2))))
+let thick_count2 = max(thick_count2, vecmax(abs(v(xcount2.u2)-v(dn_count2))))
 let thin_count2 = max(thin_count2, vecmax(abs(v(dn_count2)-v(hi))))
 let thin_count2 = max(thin_count2, vecmax(abs(v(dn_count2)-v(xcount2.gate_d2))))
 let thin_count2 = max(thin_count2, vecmax(abs(v(xcount2.gate_d2)-v(hi))))
@@ -175,8 +175,8 @@ let thick_count3 = max(thick_count3, vecmax(abs(v(lo)-v(dn_count3))))
 let thick_count3 = max(thick_count3, vecmax(abs(v(lo)-v(xcount3.d2_low))))
 let thick_count3 = max(thick_count3, vecmax(abs(v(xcount3.d2_low)-v(dn_count3))))
 let thick_count3 = max(thick_count3, vecmax(abs(v(hi)-v(dn_count3))))
-let thick_count3 = max(thick_count3, vecmax(abs(v(hi)-v(xcount3.d3))))
-let thick_count3 = max(thick_count3, vecmax(abs(v(xcount3.d3)-v(dn_count3))))
+let thick_count3 = max(thick_count3, vecmax(abs(v(hi)-v(xcount3.u2))))
+let thick_count3 = max(thick_count3, vecmax(abs(v(xcount3.u2)-v(dn_count3))))
 let thin_count3 = max(thin_count3, vecmax(abs(v(dn_count3)-v(lo))))
 let thin_count3 = max(thin_count3, vecmax(abs(v(dn_count3)-v(xcount3.gate_d2))))
 let thin_count3 = max(thin_count3, vecmax(abs(v(xcount3.gate_d2)-v(lo))))

@@ -2,27 +2,26 @@
 
 * trip ratios, tap over out at 0.3 V
 * the up comparator trips about 2 mV above vref, so the u3 ratio is set for 3.326 V to centre the U3 trip at 3.35 V in its 3.25 to 3.45 V window
+* D3 shares the U2 tap and trips near 1.49 V, clear of count 3 at -13 dBm (up to 1.43 V) and under count 2 at -8 dBm (1.64 V or more)
 .param ru1={0.3/0.66}
 .param ru2={0.3/1.5}
 .param ru3={0.3/3.326}
 .param rd2={0.3/0.61}
-.param rd3={0.3/1.3}
 
 * string and kit constants
 .param rstring=22e6 rsh=1360 weff=0.46u cdens=1.5e-3 tau=20u
 * cend is the kit's rhigh end capacitance to substrate per ohm; cload covers a tap's switch junctions, comparator gate and wire
-.param cend=16.1e-21 cwire=3f cload={8f+cwire}
+.param cend=16.1e-21 cwire=3f cload={8f+cwire} cshared={cload+2f}
 
 * segment resistances, bottom up
-.param r1={ru3*rstring} r2={(ru2-ru3)*rstring} r3={(rd3-ru2)*rstring}
-.param r4={(ru1-rd3)*rstring} r5={(rd2-ru1)*rstring} r6={(1-rd2)*rstring}
+.param r1={ru3*rstring} r2={(ru2-ru3)*rstring} r3={(ru1-ru2)*rstring}
+.param r4={(rd2-ru1)*rstring} r5={(1-rd2)*rstring}
 
 * charge to substrate at and below each tap, per volt of out
 .param q1={(cend*(r1+r2)+cload)*ru3}
-.param q2={q1+(cend*(r2+r3)+cload)*ru2}
-.param q3={q2+(cend*(r3+r4)+cload)*rd3}
-.param q4={q3+(cend*(r4+r5)+cload)*ru1}
-.param q5={q4+(cend*(r5+r6)+cload)*rd2}
+.param q2={q1+(cend*(r2+r3)+cshared)*ru2}
+.param q3={q2+(cend*(r3+r4)+cload)*ru1}
+.param q4={q3+(cend*(r4+r5)+cload)*rd2}
 
 * compensation capacitor sides from c = (tau + rstring * q below) / r
 .param a1={sqrt(tau/r1/cdens)}
@@ -30,7 +29,6 @@
 .param a3={sqrt((tau+rstring*q2)/r3/cdens)}
 .param a4={sqrt((tau+rstring*q3)/r4/cdens)}
 .param a5={sqrt((tau+rstring*q4)/r5/cdens)}
-.param a6={sqrt((tau+rstring*q5)/r6/cdens)}
 
 * string
 xr1 u3 vss vss rhigh w=0.5u l={r1*weff/rsh} b=0
@@ -38,25 +36,21 @@ xr1 u3 vss vss rhigh w=0.5u l={r1*weff/rsh} b=0
 xc1 u3 vss cap_cmim w={a1} l={a1}
 * 10.1 pF: tau over r1
 xr2 u2 u3 vss rhigh w=0.5u l={r2*weff/rsh} b=0
-* 2.42 Mohm: u2 tap at 0.3 / 1.5 of out
+* 2.42 Mohm: u2 and d3 tap at 0.3 / 1.5 of out
 xc2 u2 u3 cap_cmim w={a2} l={a2}
-* 8.3 pF: tau over r2 plus the substrate charge below
-xr3 d3 u2 vss rhigh w=0.5u l={r3*weff/rsh} b=0
-* 0.68 Mohm: d3 tap at 0.3 / 1.3 of out
-xc3 d3 u2 cap_cmim w={a3} l={a3}
-* 30.2 pF: tau over r3 plus the substrate charge below
-xr4 u1 d3 vss rhigh w=0.5u l={r4*weff/rsh} b=0
-* 4.92 Mohm: u1 tap at 0.3 / 0.66 of out
-xc4 u1 d3 cap_cmim w={a4} l={a4}
-* 4.25 pF: tau over r4 plus the substrate charge below
-xr5 d2 u1 vss rhigh w=0.5u l={r5*weff/rsh} b=0
+* 8.4 pF: tau over r2 plus the substrate charge below
+xr3 u1 u2 vss rhigh w=0.5u l={r3*weff/rsh} b=0
+* 5.6 Mohm: u1 tap at 0.3 / 0.66 of out
+xc3 u1 u2 cap_cmim w={a3} l={a3}
+* 3.7 pF: tau over r3 plus the substrate charge below
+xr4 d2 u1 vss rhigh w=0.5u l={r4*weff/rsh} b=0
 * 0.82 Mohm: d2 tap at 0.3 / 0.61 of out
-xc5 d2 u1 cap_cmim w={a5} l={a5}
-* 26.8 pF: tau over r5 plus the substrate charge below
-xr6 out d2 vss rhigh w=0.5u l={r6*weff/rsh} b=0
+xc4 d2 u1 cap_cmim w={a4} l={a4}
+* 26.8 pF: tau over r4 plus the substrate charge below
+xr5 out d2 vss rhigh w=0.5u l={r5*weff/rsh} b=0
 * 11.18 Mohm: brings the string to 22 Mohm, 0.45% of the load current
-xc6 out d2 cap_cmim w={a6} l={a6}
-* 2.2 pF: tau over r6 plus the substrate charge below
+xc5 out d2 cap_cmim w={a5} l={a5}
+* 2.2 pF: tau over r5 plus the substrate charge below
 
 * keeper supply, high at every count while the rail is up
 * any is sel_dn2 or sel_dn3, and rail is any or sel_up1, so each pair is never high at once and each pass device sees its partner low when it conducts
@@ -100,14 +94,14 @@ xcas d2 gate_d2 d2_low vss sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u 
 * 2u/0.45u thick oxide: same as xgu1
 xsd2 d2_low sel_dn2 tap_dn vss sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * 2u/0.45u: same as xsu1
-xsd3 d3 sel_dn3 tap_dn vss sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xsd3 u2 sel_dn3 tap_dn vss sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * 2u/0.45u: same as xsu1
 * at count 1 sel_up1 lifts tap_dn a threshold below the rail, so the down comparator reads not below
 xlift sel_up1 sel_up1 tap_dn vss sg13_hv_nmos w=0.3u l=1u as=0.14p ad=0.14p ps=1.56u pd=1.56u
 * 0.3u/1u thick oxide: tap_dn at 0.57 V or more at ss and -40 C; off at counts 2 and 3, its leakage into d2 and d3 is far below a thin-oxide device's
 
 * d2 cascode off its count
-* as for u1, with the cascode gate on tap_up at count 1 (the u1 tap) and on tap_dn at count 3 (the d3 tap), both below d2
+* as for u1, with the cascode gate on tap_up at count 1 (the u1 tap) and on tap_dn at count 3 (the shared u2 tap), both below d2
 xgp2 gate_d2 tap_dn sel_dn2 gate_d2 sg13_lv_pmos w=0.15u l=2u as=0.07p ad=0.07p ps=1.26u pd=1.26u
 * 0.15u/2u: cascode gate to the rail on count 2, where tap_dn sits near 0.3 V; off at count 3 its gate is at its drain, and a short device drew 0.75% from the D3 tap at 85 C
 xgn2 tap_up sel_up1 gate_d2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.14p ad=0.14p ps=1.56u pd=1.56u
@@ -120,7 +114,6 @@ xkd2 d2_low sel_dn2 rail rail sg13_lv_pmos w=0.15u l=2u as=0.07p ad=0.07p ps=1.2
 * wire estimates
 cw_u3 u3 vss {cwire}
 cw_u2 u2 vss {cwire}
-cw_d3 d3 vss {cwire}
 cw_u1 u1 vss {cwire}
 cw_d2 d2 vss {cwire}
 cw_u1_low u1_low vss 2f

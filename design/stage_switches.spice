@@ -28,6 +28,10 @@ Xassist_p on_a on_b top gate_p vss switch_driver_pmos
 XMqa pa gate_p xa top sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 4 um: as XMqa
 XMqb pb gate_p xb top sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* RF on an idle assist pair walks its floating gate down until the pair conducts again, which at slow_cold
+* fed a bypassed stage and pulled the output from 1.09 to 0.91 V. The bypass gate holds the assist gate at top.
+* 0.3 um by 0.45 um thick oxide: off at count 3 even at a 0.4 V stage, where the pumped gate lies only 0.6 V under its gate
+XMkp top bypass_gate gate_p vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.14p ad=0.14p ps=1.56u pd=1.56u
 
 * bypass
 Xbypass by_a by_b bot bypass_gate by_plate on_plate vss switch_driver

@@ -47,6 +47,37 @@ The first cut was measured at 87 to 97 s per simulated microsecond while CI ran 
    * - power-on reset
      - 11
 
+Time step
+---------
+
+The 40 ps trapezoidal step was compared against a reference with reltol=1e-4 and a 20 ps step on the whole-circuit ``pce`` deck at -3 dBm and typical (schematic, each run on one thread, settled records read by ``measure/pce.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step and reltol
+     - PCE
+     - Output
+     - CPU for 10 us
+   * - 20 ps, 1e-4 (reference)
+     - 21.073%
+     - 3.2499 V
+     - 1324 s
+   * - 40 ps, 1e-3
+     - 21.077%
+     - 3.2502 V
+     - 637 s
+   * - 60 ps, 1e-3
+     - 20.821%
+     - 3.2304 V
+     - 473 s
+   * - 80 ps, 1e-3
+     - 20.549%
+     - 3.2092 V
+     - 386 s
+
+The 40 ps step is within 0.02% of the reference, while 60 ps reads 1.2% low and 80 ps 2.5% low, so the 40 ps step stays.
+
 Simulated time of each bench
 ----------------------------
 
