@@ -494,10 +494,12 @@ PMOS-assist pump left behind by a fast output rise
 
 Not fixed yet. In the ``stress`` bench the -3 dBm step arrives at count 1, where stage 3 is bypassed and its PMOS-assist pump, which rides on the output, is idle. The output then rises by almost 3 V in a few microseconds, but the pump's plates hang from the rail-domain phase nodes through their 10 fF capacitors and follow the output only through the clamp pair, which was made slow (0.15/1 um) so that the release pair can lift the gate once the phases stop. The clamp XMc1 of stage 3 then sees 3.62 V gate to drain at slow_cold and 2.39 V at fast_hot, and its rectifier XMr1 3.53 V at typical. The plates need a path that follows the source within a fraction of a microsecond while the pump is idle, without loading it while it runs, for example clamps as fast as those of the NMOS pump with a stronger release pair.
 
-Sensitivity at slow_cold, closed loop against the core
-------------------------------------------------------
+Idle assist gate walked down by the RF
+--------------------------------------
 
-Not traced yet. From rest at -13 dBm and slow_cold the closed loop reaches count 2 from count 3 and then falls towards about 0.86 V (0.90 V at 20 us), while the core bench started at count 2 rises past 1.17 V and is still rising (``loss_budget``, slow_cold). The difference lies in what the closed loop has done before, a stage 3 that was active and then bypassed. The core bench ``stage_removal`` repeats that on the core alone, count 3 for 1 us and then count 2 at -13 dBm. At slow_cold the output rises from 0.93 to 1.28 V by 4 us after the removal, and stage 3's assist gates are released (the PMOS gate 0.11 V above top, the NMOS gate at bot), so the removal itself is sound on the core. The closed-loop run with the count, the stage nodes and both comparators recorded (``sensitivity_trace``, slow_cold) removes stage 3 at 4.1 us and then holds count 2 with no shunt pulse and no down request. The output peaks at 1.09 V at 8 us, sags to 1.04 V at 16 us and then falls to 0.91 V at 20 us, while stage 1 stays near 0.69 V and stage 2 falls from 0.40 to 0.26 V. So stage 2 loses its drive slowly once it runs alone above stage 1, over longer than the 4 us of the core run. A pump node of stage 2 that is held only by leakage at -40 C is the first suspect, and a longer core run at count 2 with the pump nodes recorded is the next step.
+From rest at -13 dBm and slow_cold the closed loop removed stage 3 at 4.1 us and held count 2, but the output peaked at 1.09 V at 8 us and then fell to 0.91 V at 20 us, while a core run of the same removal reached 1.28 V within 4 us (``stage_removal``). A second closed-loop run with the switch nodes recorded (``sensitivity_trace`` at slow_cold, 22 nodes) showed stage 2's assists fully on throughout (NMOS gate 0.94 V above bot, PMOS gate 0.86 V below top). The fault was in the bypassed stage 3. Its PMOS-assist gate had been left 0.5 V below top when the phases stopped and then fell to 0.9 V below top by 20 us, in a step near 16 us. The idle pump holds one plate at its source through the clamp, so the release pair is off and the gate floats. The RF on both sides of the assist pair walks that floating gate down through the pair's nonlinear gate capacitance until the pair conducts. The bypassed stage then takes RF through its coupling capacitors into an output that the bypass shorts.
+
+A thick-oxide NMOS from top to the PMOS-assist gate, driven by the bypass gate, now holds that gate at top whenever the stage is bypassed. It is a 0.3/0.45 um thick-oxide device because the pumped gate of an active stage lies only 0.6 V under the keeper's gate at a 0.4 V stage, where a thin-oxide device would conduct. The same run then settles at count 2 at 1.303 V at slow_cold and 1.319 V at typical by 10 us (``sensitivity_trace``, schematic).
 
 Stress bench stopped after the clock stop
 -----------------------------------------
@@ -522,6 +524,10 @@ Attempts on the open rows
      - 2
      - PMOS assists on the isolation switches, match recentred to 72 nH and 0.15 pF
      - about 0.86 V at slow_cold (0.90 V and still falling at 20 us)
+   * - sensitivity
+     - 3
+     - a thick-oxide keeper holds a bypassed stage's PMOS-assist gate at top; D3 on the U2 tap
+     - 1.134 V at fast_hot, 1.303 V at slow_cold, 1.319 V at typical (met, ``sensitivity`` at each corner)
    * - pce_m3
      - 1
      - first cut
@@ -546,3 +552,8 @@ Attempts on the open rows
      - 2
      - DC paths, one transient, lean pumps
      - 3.53 V at typical; 3.62 V at slow_cold in the record up to 26.5 us
+
+D3 on the U2 tap
+----------------
+
+With D3 at 1.29 V, count 3 settled at 1.31 V at typical and 1.43 V at fast_hot at -13 dBm, so the loop could stay at count 3 there, and the sensitivity run at typical removed its third stage late. D3 must lie above the count-3 output at -13 dBm and below the count-2 output at -8 dBm (1.64 V at fast_hot), and a separate D3 tap close to U2 would have needed a compensation capacitor of over 100 pF across the short segment between them. D3 now shares the U2 tap, and the down comparator trips 1.6% below the up comparator on it (U2 1.512 V, D3 1.488 V, ``thresholds`` at typical, one sample). The string loses its 30 pF segment. After an addition at U2 the count-3 output settles well above D3 at every corner, because count 3 then delivers more than count 2.

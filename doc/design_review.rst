@@ -127,7 +127,7 @@ The first cut on transistors was reviewed from its netlists, benches, measuremen
      - At slow_cold the upper stages run at 0.36 V (count 2, -13 dBm) to 0.54 V (count 3, -8 dBm). Their isolation gates, driven only by the stage's own nodes and an NMOS assist under body bias, pass the RF swing only near bot, so the upper stages add little charge.
      - fatal
      - A PMOS assist with its gate pumped about the rail below top, beside the NMOS assist pumped about the rail above bot, so one of the two has nearly a rail of drive over the whole swing. The stage-held gate stays for the case with no clock or rail.
-     - Core bench ``core_count`` at slow_cold, stage voltages n1, n2 - n1 and vout - n2 before and after (87 nH match): count 2 at -13 dBm 0.766, 0.067, -0.009 V (0.824 V out) before, 0.693, 0.407, -0.009 V (1.091 V out) after; count 3 at -8 dBm 16.4% PCE before, 23.3% after. Whole circuit: ``pce`` at slow_cold and -8 dBm gives 34.7% (met). ``sensitivity`` at slow_cold settles at count 2 near 0.86 V (0.90 V and still falling at 20 us, so the record is refused), still under 1.0 V and pending. On the core bench count 2 at that point passes 1.17 V and still rises (``loss_budget``, slow_cold), and the closed loop reaches 1.09 V before stage 2 slowly loses its drive (``sensitivity_trace``, design notes).
+     - Core bench ``core_count`` at slow_cold, stage voltages n1, n2 - n1 and vout - n2 before and after (87 nH match): count 2 at -13 dBm 0.766, 0.067, -0.009 V (0.824 V out) before, 0.693, 0.407, -0.009 V (1.091 V out) after; count 3 at -8 dBm 16.4% PCE before, 23.3% after. Whole circuit: ``pce`` at slow_cold and -8 dBm gives 34.7% (met). ``sensitivity`` at slow_cold first settled near 0.9 V, because the PMOS-assist gate of the bypassed stage 3 floated and was walked down by the RF (``sensitivity_trace``, design notes). With a keeper on that gate the row gives 1.303 V at slow_cold, 1.319 V at typical and 1.134 V at fast_hot (met, ``sensitivity`` on the schematic at each corner).
    * - 18
      - At count 3 with the output at 2.9 V or more, the U1 multiplexer switch has its drain at 0.455 of the output and its gate at 0 V, so its gate to drain voltage is 1.35 V at 2.96 V out and 1.52 V at U3.
      - serious
@@ -188,4 +188,4 @@ The count that each named level settles at, from the settled core outputs at eac
      - 3 (3.23 V)
      - 3 (3.19 V)
 
-Counts 2 and 3 are both stable at -13 dBm at typical and fast_hot, because count 3 settles just above D3. Raising D3 above the count-3 output at -13 dBm with 10% to spare (about 1.6 V) keeps the -8 dBm level at count 3 at every corner (2.35 V at slow_cold) and is the next change to the divider. It is listed as pending.
+These counts were read against D3 at 1.29 V, where counts 2 and 3 were both stable at -13 dBm at typical and fast_hot. D3 now shares the U2 tap and trips at 1.488 V (``thresholds`` at typical, one sample), so count 3 at -13 dBm lies under D3 at every corner and -13 dBm settles at count 2 (``sensitivity``: 1.319, 1.303 and 1.134 V at typical, slow_cold and fast_hot). At fast_hot the count-3 output at -13 dBm clears D3 by 3.7% and the count-2 output at -8 dBm clears U2 by 8.3%, both under the 10% of rule 2, so the item stays listed as pending.
