@@ -48,6 +48,11 @@ recorded: rtl
 	$(RECORDED) divider_rail_down --corner tt
 	$(WHOLE) rail_down --corner tt
 	$(WHOLE) rail_ramp --corner tt
+	$(WHOLE) settling_phase --corner tt,slow_cold --at phase=0,0.25,0.5,0.75
+	$(WHOLE) from_below --corner tt,slow_cold,fast_hot --at pin_dbm=-3 --at t_end=16u
+	$(WHOLE) from_below --corner tt,fast_hot --at pin_dbm=-8
+	$(WHOLE) from_below --corner fast_hot --at pin_dbm=-13 --at t_end=28u
+	$(WHOLE) from_below --corner tt,slow_cold --at pin_dbm=-13 --at t_end=50u
 	$(RECORDED) u3_trip --corner tt --samples 30
 	$(RECORDED) thresholds --corner tt --samples 30
 	$(RECORDED) cosim_check --corner tt,slow_cold,fast_hot

@@ -97,12 +97,12 @@ Second review
      - The shunt pulls the output back below U(n) within about 60 ns, so a 4 MHz synchroniser samples the up signal about once in eleven periods, and settling can be late or missed.
      - serious
      - The up comparator sets a latch asynchronously. The latch is synchronised and cleared after each decision and at the end of each wait.
-     - The RTL latches ``up`` asynchronously. The d_cosim check (``cosim_check``) catches a 40 ns up pulse between clock edges at all three corners. Settling at several clock phases is not run yet and is listed as pending.
+     - The RTL latches ``up`` asynchronously. The d_cosim check (``cosim_check``) catches a 40 ns up pulse between clock edges at all three corners. A 10 dB step down (-8 to -18 dBm) and back up, each step delayed by 0, 1/4, 1/2 and 3/4 of a clock period (``settling_phase``, typical and slow_cold, on commit 511dbce before the assist-gate keeper and the shared D3 tap), settles in 17.75 to 19.0 cycles down and 10.75 to 13.0 cycles up, with the expected counts and no late change in all eight runs. The worst is 19.0 cycles down at slow_cold and 13.0 cycles up at typical, both at 1/2. The extra cycles up come from an up pulse that falls inside the four-cycle wait. The pulse is cleared at the wait's end, and the shunt has by then pulled the output about 0.35 V below U2, so the addition waits for the next crossing. Fast_hot was run at the function bench's phase only.
    * - 15
      - Two counts can both be stable at one input level, and the PCE and sensitivity benches approach only from count 3.
      - serious
      - At each named level the count below must settle above its up threshold and the count above below its down threshold.
-     - The thresholds (U1 0.66 V, U2 1.5 V, D2 0.61 V, D3 1.3 V) were chosen so that at typical the count below each level settles above its up threshold and the count above below its down threshold, by 10% or more. With the recentred match this no longer holds at -13 dBm: on the core bench count 3 reaches 1.31 V at typical and 1.43 V at fast_hot, just above D3 (``core_count``), so counts 2 and 3 are both stable there, and the ``sensitivity`` run at typical removed its stage only late. Runs of PCE, sensitivity and PDR approached from both directions are not made yet. Both are listed as pending.
+     - The thresholds (U1 0.66 V, U2 1.5 V, D2 0.61 V, D3 1.3 V) were chosen so that at typical the count below each level settles above its up threshold and the count above below its down threshold, by 10% or more. With the recentred match this no longer holds at -13 dBm: on the core bench count 3 reaches 1.31 V at typical and 1.43 V at fast_hot, just above D3 (``core_count``), so counts 2 and 3 are both stable there, and the ``sensitivity`` run at typical removed its stage only late. D3 now shares the U2 tap (1.488 V), which removes the count-3 state at -13 dBm. The whole circuit was also run from count 1, settled at -18 dBm and then stepped up (``from_below``, on commit 511dbce). PCE at -8 and -3 dBm then equals the runs from count 3 at every corner, within 0.011 points. At -13 dBm typical settles at count 2 with 1.157 V and slow_cold at count 2 with 1.292 V, but fast_hot stays at count 1 with 0.567 V, below U1, so counts 1 and 2 are both stable there. A lower U1 does not cure this alone, because count 1 at -18 dBm reaches 0.54 V at slow_cold. PDR from both directions waits for the model. Both findings stay pending.
    * - 16
      - A flying-capacitor driver refreshed to the rail cannot hold off 3.3 V with a two-device stack, and it is supplied from the rail, not the stage nodes.
      - serious
@@ -178,7 +178,7 @@ The count that each named level settles at, from the settled core outputs at eac
    * - -13 dBm
      - 2 or 3 (count 2 1.16 V and falling at 20 us, count 3 1.31 V)
      - 2 (count 2 0.90 V and falling, count 3 0.94 V)
-     - 2 or 3 (count 2 1.13 V, count 3 1.43 V)
+     - 1 or 2 (count 1 0.567 V from count 1, count 2 1.13 V from count 3, count 3 1.43 V)
    * - -8 dBm
      - 3 (count 2 1.79 V)
      - 3 (count 2 1.91 V, count 3 2.35 V)
@@ -188,4 +188,4 @@ The count that each named level settles at, from the settled core outputs at eac
      - 3 (3.23 V)
      - 3 (3.19 V)
 
-These counts were read against D3 at 1.29 V, where counts 2 and 3 were both stable at -13 dBm at typical and fast_hot. D3 now shares the U2 tap and trips at 1.488 V (``thresholds`` at typical, one sample), so count 3 at -13 dBm lies under D3 at every corner and -13 dBm settles at count 2 (``sensitivity``: 1.319, 1.303 and 1.134 V at typical, slow_cold and fast_hot). At fast_hot the count-3 output at -13 dBm clears D3 by 3.7% and the count-2 output at -8 dBm clears U2 by 8.3%, both under the 10% of rule 2, so the item stays listed as pending.
+These counts were read against D3 at 1.29 V, where counts 2 and 3 were both stable at -13 dBm at typical and fast_hot. D3 now shares the U2 tap and trips at 1.488 V (``thresholds`` at typical, one sample), so count 3 at -13 dBm lies under D3 at every corner and -13 dBm settles at count 2 (``sensitivity``: 1.319, 1.303 and 1.134 V at typical, slow_cold and fast_hot). At fast_hot the count-3 output at -13 dBm clears D3 by 3.7% and the count-2 output at -8 dBm clears U2 by 8.3%, both under the 10% of rule 2, so the item stays listed as pending. Reached from count 1 (``from_below``, commit 511dbce), fast_hot stays at count 1 at -13 dBm with 0.567 V, under U1, so counts 1 and 2 are both stable there. This is listed as pending.
