@@ -557,3 +557,13 @@ D3 on the U2 tap
 ----------------
 
 With D3 at 1.29 V, count 3 settled at 1.31 V at typical and 1.43 V at fast_hot at -13 dBm, so the loop could stay at count 3 there, and the sensitivity run at typical removed its third stage late. D3 must lie above the count-3 output at -13 dBm and below the count-2 output at -8 dBm (1.64 V at fast_hot), and a separate D3 tap close to U2 would have needed a compensation capacitor of over 100 pF across the short segment between them. D3 now shares the U2 tap, and the down comparator trips 1.6% below the up comparator on it (U2 1.512 V, D3 1.488 V, ``thresholds`` at typical, one sample). The string loses its 30 pF segment. After an addition at U2 the count-3 output settles well above D3 at every corner, because count 3 then delivers more than count 2.
+
+Levels reached from count 1
+---------------------------
+
+Not fixed yet. Runs that settle at count 1 at -18 dBm and then step up (``from_below``, commit 511dbce, before the assist-gate keeper) agree with the runs from count 3 at -8 and -3 dBm, but at fast_hot -13 dBm the loop stays at count 1 with 0.567 V, under U1 at 0.665 V. Lowering U1 alone would add a stage at -18 dBm at slow_cold, where count 1 reaches 0.54 V, and count 2 there sits under D2. The count-1 output at -13 dBm at fast_hot must rise, or U1 and D2 must move together. At typical the same run at count 2 dipped from 1.27 to 1.07 V between 16 and 30 us before it recovered to 1.157 V, which looks like the floating assist gate of the bypassed stage that the keeper now holds. It was not re-run with the keeper.
+
+Up request inside the wait
+--------------------------
+
+An up pulse that arrives during the four-cycle wait after an addition is cleared when the wait ends, and by then the shunt has pulled the output about 0.35 V under U2, so the next addition waits for the next crossing. This costs up to 2 cycles (13.0 against 11.25 cycles at typical in ``settling_phase``), well inside the 32-cycle limit, so it is kept.
