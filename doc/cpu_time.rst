@@ -108,6 +108,8 @@ Each whole-circuit bench runs only as long as its measurement needs.
 CI
 --
 
+The clean-clone CI run of commit cd7c74d (171 MOS, sensitivity bench of 14 us) took 4486 s (75 minutes) of wall time on 8 cores, with two or three other whole-circuit runs beside it throughout, so it was slower than an unloaded run. Its per-bench minutes were not tabulated. The table below is from the earlier run of 37e0b33.
+
 The clean-clone CI run of commit 37e0b33 took 3518 s (59 minutes) of wall time on 8 cores, with one other whole-circuit run beside it for its first 25 minutes. The minutes of each run below are wall minutes of its one ngspice thread, eight runs at a time, so they are close to its CPU minutes.
 
 .. list-table::

@@ -40,9 +40,9 @@ Every figure below comes from the schematic (no block is drawn yet) and was made
 | flow_slack_slow | at least 0 ns | not measured | open | | | see signoff/pending |
 | flow_slack_fast | at least 0 ns | not measured | open | | | see signoff/pending |
 | pdr_stretch | at least 14 dB (stretch) | not measured | open | | | see signoff/pending |
-| sensitivity_stretch | at least 1 V (stretch) | 1.005 | met | tt pin_dbm=-15 | schematic | CI run of 37e0b33, 2026-12-23 |
+| sensitivity_stretch | at least 1 V (stretch) | 1.006 | met | tt pin_dbm=-15 | schematic | CI run of cd7c74d, 2026-12-23 |
 
-Other figures of the same run: the final stage counts at -18, -8 and -18 dBm are 1, 3 and 1 at every corner, and settling takes 16.5 to 18.5 cycles. PCE at -8 dBm is 37.7, 34.6 and 35.7% and at -3 dBm 21.0, 20.8 and 20.3% at typical, slow_cold and fast_hot, and the output at -13 dBm is 1.319, 1.303 and 1.134 V at count 2, each from a settled record. The stress bench and the stretch row's run at -15 dBm were still running when this table was written, so their figures come from the earlier run of 37e0b33 and the pending list: the stress bench finished at typical with 3.53 V (stage 3's PMOS-assist pump) and 3.98 V of junction bias, and stopped at 26.5 us at the other two corners, and the stretch row gave 1.005 V at typical. The analog blocks draw 1.35 uA from the control rail at typical, 1.2 V and -8 dBm at count 3 with the clock running (rail bench of 37e0b33, before the controller's share, whose routed power report does not exist yet). The thresholds are U1 0.66 V, U2 1.51 V, U3 3.35 V and D2 0.60 V against vref 0.3 V (30-sample means of 511dbce), and D3, which now shares the U2 tap, is 1.488 V (one sample at typical). The expected count at each level and corner is tabulated in the design review.
+Other figures of the same run: the final stage counts at -18, -8 and -18 dBm are 1, 3 and 1 at every corner, and settling takes 16.5 to 18.5 cycles. PCE at -8 dBm is 37.7, 34.6 and 35.7% and at -3 dBm 21.0, 20.8 and 20.3% at typical, slow_cold and fast_hot, and the output at -13 dBm is 1.319, 1.303 and 1.134 V at count 2, each from a settled record. The stress bench finished at typical with 3.76 V (stage 3's PMOS-assist pump) and 3.97 V of junction bias, and stopped at 26.5 us at the other two corners. The analog blocks draw 1.35 uA from the control rail at typical, 1.2 V and -8 dBm at count 3 with the clock running (rail bench of 37e0b33, before the controller's share, whose routed power report does not exist yet). That CI run took 4486 s (75 minutes) on 8 cores, with two or three other simulations running beside it. The thresholds are U1 0.66 V, U2 1.51 V, U3 3.35 V and D2 0.60 V against vref 0.3 V (30-sample means of 511dbce), and D3, which now shares the U2 tap, is 1.488 V (one sample at typical). The expected count at each level and corner is tabulated in the design review.
 
 ## Use
 
