@@ -567,3 +567,8 @@ Up request inside the wait
 --------------------------
 
 An up pulse that arrives during the four-cycle wait after an addition is cleared when the wait ends, and by then the shunt has pulled the output about 0.35 V under U2, so the next addition waits for the next crossing. This costs up to 2 cycles (13.0 against 11.25 cycles at typical in ``settling_phase``), well inside the 32-cycle limit, so it is kept.
+
+Stress fixes tried on the previous commit
+-----------------------------------------
+
+Not merged yet. On commit 511dbce, before the assist-gate keeper, three changes let the stress bench finish at every corner and brought stage_switches from 2.4 to 3.6 V down to 1.5 to 1.7 V (``stress``, schematic: 1.565 V at typical, 1.702 V at slow_cold, 1.733 V at fast_hot, junction 3.45, 3.49 and 3.37 V). The idle PMOS-assist pump latched with one plate at its source and the other on no path, so a 0.3/0.13 um NMOS from pump1 to pump2, gated by the assist gate, ties the plates together once the gate is released. Sharp phase edges on the first cycles after a stage change put vdd plus the plate's offset across the NMOS driver's clamp pair (1.4 V at fast_hot), so 30 kOhm of rhigh in series with each flying capacitor slows the edges to about 0.5 ns. The stop at 26.5 us came from the co-simulation at the breakpoint of the step after the clock stop, and a 10 ns breakpoint-free step avoids it. The worst devices left are the divider's keeper-supply pass device xor3 (gate to source on a count-change edge, 1.565 V at typical and 1.733 V at fast_hot, where the rail itself is 1.32 V) and stage 3's PMOS pump restarting after a removal at slow_cold (1.70 V). These changes must be merged with the keeper and re-run before the stress row can move.
