@@ -96,8 +96,8 @@ Each whole-circuit bench runs only as long as its measurement needs.
      - 29.5 us
      - -20 dBm down to count 1 by 9 us; the -3 dBm step at count 1 held for 6 us; back to -20 dBm for 5 us; -8 dBm for 6 us; the clock held low from 26 us and -3 dBm from 26.5 us for 3 us
    * - sensitivity
-     - 20 us
-     - From rest: reset, the removal to count 2 and about six count-2 time constants (2.6 us) of settling, then one time constant and the 1 us average in the record
+     - 14 us
+     - From rest: reset, the removal to count 2 by 4.1 us at slow_cold and settling within 0.2% by 10 us (``sensitivity_trace`` at typical and slow_cold), then a 4 us record, one count-2 time constant (2.6 us) and the 1 us average
    * - pce
      - 10 us
      - Precharged near the settled output at count 3; one count-3 time constant (1.5 us) and the 1 us average in the record

@@ -136,7 +136,7 @@ The first cut on transistors was reviewed from its netlists, benches, measuremen
    * - 19
      - PCE and sensitivity were read at a fixed time with no settling test, against output time constants of several microseconds, so a figure could be 5 to 20% off either way.
      - serious
-     - ``measure/pce.py`` refuses a record whose output moves by 0.2% or more over the last output time constant (the criterion of ``measure/settle.py``), with the reason. The time constant is the load with the storage capacitors in series at the count used (1.5 us at count 3, 2.6 us at count 2). The averages span 915 RF periods, four clock cycles, so the clock ripple drops out. The ``pce`` deck is precharged near its settled level and records 3 us; ``sensitivity`` starts from rest and records its last 4.5 us.
+     - ``measure/pce.py`` refuses a record whose output moves by 0.2% or more over the last output time constant (the criterion of ``measure/settle.py``), with the reason. The time constant is the load with the storage capacitors in series at the count used (1.5 us at count 3, 2.6 us at count 2). The averages span 915 RF periods, four clock cycles, so the clock ripple drops out. The ``pce`` deck is precharged near its settled level and records 3 us; ``sensitivity`` starts from rest and records its last 4 us.
      - Unit tests: an exponential 4 time constants into its rise or fall is refused, one 12 time constants in passes with its known PCE of 40.0%, and a time constant longer than the record fails. Whole circuit: the ``pce`` records settled to within 0.0001% at -3 dBm at every corner and at -8 dBm at slow_cold. The ``sensitivity`` records at typical and slow_cold were refused as unsettled (2.5% and 11% over the last 2.6 us), because the loop removed its third stage late, and fast_hot settled at 1.13 V.
    * - 20
      - The match was centred on a small-signal admittance at count 2 and 1 V out. At -3 dBm count 3 presents 4.5 to 4.7 kOhm, so 38 to 45% of the power was reflected and PCE there was 17.0 to 17.5% at every corner.

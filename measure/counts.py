@@ -32,7 +32,7 @@ def changes(time, on2, on3, vdd):
 
 
 def dwell_results(time, on2, on3, vdd, clock, steps, expected):
-    """Final count of each dwell, count errors, worst settling in cycles and late changes."""
+    """Final count of each dwell, count errors, settling in cycles after each step and late changes."""
     if clock <= 0 or vdd <= 0:
         raise MeasureError(f"clock period {clock} s and vdd {vdd} V must be positive")
     steps = list(steps)
@@ -59,7 +59,7 @@ def dwell_results(time, on2, on3, vdd, clock, steps, expected):
         if index > 0:
             settle.append((inside[-1] - start) / clock if inside else 0.0)
     errors = sum(1 for final, want in zip(finals, expected) if final != want)
-    return finals, errors, max(settle) if settle else None, late
+    return finals, errors, settle, late
 
 
 def number_list(text):
@@ -84,13 +84,15 @@ def main(argv=None):
         if args.steps and (args.steps[0] <= time[0] or args.steps[-1] >= time[-1]):
             raise MeasureError(f"step times {args.steps} do not lie within the record ({time[0]:.6g} to {time[-1]:.6g} s)")
         finals, errors, settle, late = dwell_results(time, on2, on3, args.vdd, args.clock, args.steps, args.expected)
-        if settle is None:
+        if not settle:
             raise MeasureError("no step given, so there is no settling to measure")
     except MeasureError as error:
         print(f"counts: {error}", file=sys.stderr)
         return 1
     print(f"count_errors = {errors}")
-    print(f"settle_cycles = {settle:.2f}")
+    print(f"settle_cycles = {max(settle):.2f}")
+    for index, cycles in enumerate(settle, start=1):
+        print(f"settle_cycles_step{index} = {cycles:.2f}")
     print(f"hold_changes = {late}")
     for index, final in enumerate(finals):
         print(f"count_dwell{index} = {final}")

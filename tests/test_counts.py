@@ -34,28 +34,29 @@ def test_worst_settling_in_either_order(first, second):
     finals, errors, settle, late = counts.dwell_results(time, on2, on3, VDD, CLOCK, [10e-6, 20e-6], [1, 3, 1])
     assert finals == [1, 3, 1]
     assert errors == 0
-    assert settle == pytest.approx(20 + 0.5 * EDGE / CLOCK, abs=1e-3)
+    assert max(settle) == pytest.approx(20 + 0.5 * EDGE / CLOCK, abs=1e-3)
+    assert settle == pytest.approx([first + 0.5 * EDGE / CLOCK, second + 0.5 * EDGE / CLOCK], abs=1e-3)
     assert late == 0
 
 
 def test_settling_runs_to_the_last_change_not_the_first():
     time, on2, on3 = up_then_down(10, 4)
     settle = counts.dwell_results(time, on2, on3, VDD, CLOCK, [10e-6, 20e-6], [1, 3, 1])[2]
-    assert settle == pytest.approx(10, abs=0.01)
+    assert settle == pytest.approx([10, 4], abs=0.01)
 
 
 def test_clock_period_scales_cycles():
     time, on2, on3 = up_then_down(10, 20)
-    assert counts.dwell_results(time, on2, on3, VDD, 2 * CLOCK, [10e-6, 20e-6], [1, 3, 1])[2] == pytest.approx(10, abs=0.01)
+    assert max(counts.dwell_results(time, on2, on3, VDD, 2 * CLOCK, [10e-6, 20e-6], [1, 3, 1])[2]) == pytest.approx(10, abs=0.01)
 
 
 def test_step_without_change_settles_at_zero():
     time, on2, on3 = waveform(2, [(15e-6, 3)], 30e-6)
     finals, errors, settle, late = counts.dwell_results(time, on2, on3, VDD, CLOCK, [10e-6, 20e-6], [2, 3, 3])
     assert finals == [2, 3, 3]
-    assert settle == pytest.approx(5e-6 / CLOCK, abs=0.01)
+    assert settle == pytest.approx([5e-6 / CLOCK, 0], abs=0.01)
     time, on2, on3 = waveform(2, [], 30e-6)
-    assert counts.dwell_results(time, on2, on3, VDD, CLOCK, [10e-6, 20e-6], [2, 2, 2])[2] == 0
+    assert counts.dwell_results(time, on2, on3, VDD, CLOCK, [10e-6, 20e-6], [2, 2, 2])[2] == [0, 0]
 
 
 def test_wrong_final_counts_are_errors():
@@ -81,7 +82,7 @@ def test_changes_late_in_a_dwell_are_counted():
     finals, errors, settle, late = counts.dwell_results(time, on2, on3, VDD, CLOCK, [10e-6, 20e-6], [1, 3, 2])
     assert finals == [1, 3, 2]
     assert late == 2
-    assert settle == pytest.approx(34 + 0.5 * EDGE / CLOCK, abs=1e-3)
+    assert max(settle) == pytest.approx(34 + 0.5 * EDGE / CLOCK, abs=1e-3)
 
 
 def test_late_change_in_the_last_dwell_is_counted():
@@ -110,7 +111,8 @@ def test_command_line_known_answer(capsys):
     code = counts.main([f"{CASES}/counts_two_steps.txt", "--vdd", "1.2", "--steps", "10e-6,20e-6", "--expected", "1,3,1"])
     lines = parse(capsys.readouterr().out)
     assert code == 0
-    assert lines == {"count_errors": "0", "settle_cycles": "20.00", "hold_changes": "0",
+    assert lines == {"count_errors": "0", "settle_cycles": "20.00", "settle_cycles_step1": "10.00",
+                     "settle_cycles_step2": "20.00", "hold_changes": "0",
                      "count_dwell0": "1", "count_dwell1": "3", "count_dwell2": "1"}
 
 
