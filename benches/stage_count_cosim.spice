@@ -23,7 +23,34 @@ acosim [clk_d rst_n_d up_d dn_d]
 + pump_on_a3 pump_on_a2 pump_on_b3 pump_on_b2 pump_by_a3 pump_by_a2 pump_by_b3 pump_by_b2] stage_count_rtl
 adac [sel_up3_d sel_up2_d sel_up1_d pump_on_a3 pump_on_a2 pump_on_b3 pump_on_b2
 + pump_by_a3 pump_by_a2 pump_by_b3 pump_by_b2]
-+ [sel_up3_n sel_up2_n sel_up1_n on3_a_n on2_a_n on3_b_n on2_b_n by3_a_n by2_a_n by3_b_n by2_b_n] stage_count_dac
++ [sel_up3_s sel_up2_s sel_up1_s on3_a_s on2_a_s on3_b_s on2_b_s by3_a_s by2_a_s by3_b_s by2_b_s] stage_count_dac
+
+* The bridge steps its output within one time step although its t_rise is 1 ns (seen in the stress
+* bench and in a bridge on its own), and that step kicked a boundary cell's output 0.16 V beyond its
+* rails through the Miller capacitance. 10 kohm and 2 fF stand for the controller's driving cell and
+* a short wire: with the cell's input they give a time constant of about 45 ps, as from a placed cell.
+rsel_up3 sel_up3_s sel_up3_n 10k
+csel_up3 sel_up3_n vss 2f
+rsel_up2 sel_up2_s sel_up2_n 10k
+csel_up2 sel_up2_n vss 2f
+rsel_up1 sel_up1_s sel_up1_n 10k
+csel_up1 sel_up1_n vss 2f
+ron3_a on3_a_s on3_a_n 10k
+con3_a on3_a_n vss 2f
+ron2_a on2_a_s on2_a_n 10k
+con2_a on2_a_n vss 2f
+ron3_b on3_b_s on3_b_n 10k
+con3_b on3_b_n vss 2f
+ron2_b on2_b_s on2_b_n 10k
+con2_b on2_b_n vss 2f
+rby3_a by3_a_s by3_a_n 10k
+cby3_a by3_a_n vss 2f
+rby2_a by2_a_s by2_a_n 10k
+cby2_a by2_a_n vss 2f
+rby3_b by3_b_s by3_b_n 10k
+cby3_b by3_b_n vss 2f
+rby2_b by2_b_s by2_b_n 10k
+cby2_b by2_b_n vss 2f
 
 * output cells
 xout_sel_up1 sel_up1 sel_up1_n vdd vss sg13g2_inv_1

@@ -49,8 +49,9 @@ XMcas2 mirror bot sink_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.1
 XMm1 mirror mirror top top sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * 0.6 um by 0.5 um: one to one with XMm1
 XMm2 shunt_gate mirror top top sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* 0.15 um by 20 um: well under a microampere, so the mirror wins and the gate still falls in 100 ns
-XMpd shunt_gate top bot vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* A long NMOS here saw the full stage voltage gate to drain on a fast output rise; a resistor has no gate.
+* 2 Mohm: under a microampere at 2 V, so the mirror wins and the gate still falls in 100 ns
+XRpd shunt_gate bot vss rhigh w=0.5u l=680u b=0
 
 * cascode keepers
 * Each holds its node at the cascode gate while the shunt is off, so the cascodes stay

@@ -18,6 +18,13 @@ XMc2 pump2 pump1 source source sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051
 * 0.6 um: passes the plate charge within a half cycle under that body bias
 XMr1 pump1 pump2 gate vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
+* plate equaliser
+* Once the gate is released an idle pump latched with one plate at the source and the other on no
+* path, which left a fast output rise 3.6 V across the clamps. Gated by the released gate, this ties
+* the plates together; while pumping the gate lies a rail under the plates and it stays off.
+* 0.3 um: equalises two 10 fF plates within a cycle under the substrate's body bias
+XMe pump1 gate pump2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * release pair
 * Stopped phases push both plates down, which holds a PMOS gate on, unlike the NMOS
 * driver. The series pair conducts only while both plates are low, lifts the gate to

@@ -492,7 +492,7 @@ The reset delay of about 5 us was the first thing that every whole-circuit run f
 PMOS-assist pump left behind by a fast output rise
 --------------------------------------------------
 
-Not fixed yet. In the ``stress`` bench the -3 dBm step arrives at count 1, where stage 3 is bypassed and its PMOS-assist pump, which rides on the output, is idle. The output then rises by almost 3 V in a few microseconds, but the pump's plates hang from the rail-domain phase nodes through their 10 fF capacitors and follow the output only through the clamp pair, which was made slow (0.15/1 um) so that the release pair can lift the gate once the phases stop. The clamp XMc1 of stage 3 then sees 3.62 V gate to drain at slow_cold and 2.39 V at fast_hot, and its rectifier XMr1 3.53 V at typical. The plates need a path that follows the source within a fraction of a microsecond while the pump is idle, without loading it while it runs, for example clamps as fast as those of the NMOS pump with a stronger release pair.
+In the ``stress`` bench the -3 dBm step arrives at count 1, where stage 3 is bypassed and its PMOS-assist pump, which rides on the output, is idle. The output then rises by almost 3 V in a few microseconds, but the pump's plates hang from the rail-domain phase nodes through their 10 fF capacitors and follow the output only through the clamp pair, which was made slow (0.15/1 um) so that the release pair can lift the gate once the phases stop. The clamp XMc1 of stage 3 then saw 3.62 V gate to drain at slow_cold and 2.39 V at fast_hot, and its rectifier XMr1 3.53 V at typical. Once the gate is released the idle pump latches with one plate at its source and the other on no path. A 0.3/0.13 um NMOS from pump1 to pump2, gated by the assist gate, now ties the plates together whenever the gate is released, and stays off while the pump runs, because the pumped gate then lies a rail under the plates. With it the pump no longer sets the worst figure of the bench (see "Stress fixes merged").
 
 Idle assist gate walked down by the RF
 --------------------------------------
@@ -504,7 +504,7 @@ A thick-oxide NMOS from top to the PMOS-assist gate, driven by the bypass gate, 
 Stress bench stopped after the clock stop
 -----------------------------------------
 
-Not fixed yet. At slow_cold and fast_hot the stress bench stops with "timestep too small" on the rail source's branch at 26.5 us, on the 1 ns edge of the -3 dBm step that follows the clock stop. The typical run finishes (3.53 V worst, on the pump of the previous note). With the clock held low every pump sits still, so the nodes that the pumps alone hold are only weakly tied to DC when the RF steps. The record up to that point gives the stress figures in the pending list.
+At slow_cold and fast_hot the stress bench stopped with "timestep too small" on the rail source's branch at 26.5 us, on the 1 ns edge of the -3 dBm step that follows the clock stop. With the clock held low every pump sits still, so the nodes that the pumps alone hold are only weakly tied to DC when the RF steps. The last step is now a smooth 10 ns rise (a tanh in the envelope) with no breakpoint, and the clock is a finite train of 104 pulses that ends at 26 us instead of a gated source. The bench then finishes at every corner.
 
 Attempts on the open rows
 -------------------------
@@ -552,6 +552,14 @@ Attempts on the open rows
      - 2
      - DC paths, one transient, lean pumps
      - 3.53 V at typical; 3.62 V at slow_cold in the record up to 26.5 us
+   * - stress
+     - 3
+     - plate equaliser in the PMOS-assist pump, series rhigh on the NMOS drivers' flying capacitors, rhigh pull-down in the shunt level shifter, breakpoint-free step (commit 511dbce)
+     - 1.565, 1.702 and 1.733 V at typical, slow_cold and fast_hot
+   * - stress
+     - 4
+     - the same merged with the assist-gate keeper, series rhigh taken out, cell-like edges from the co-simulation bridge
+     - 1.545 V at typical and 1.690 V at slow_cold (stage 2's NMOS assist, gate to drain), 1.555 V at fast_hot (divider D2 cascode, gate to source); junction met at 3.45, 3.48 and 3.36 V
 
 D3 on the U2 tap
 ----------------
@@ -563,12 +571,23 @@ Levels reached from count 1
 
 Not fixed yet. Runs that settle at count 1 at -18 dBm and then step up (``from_below``, commit 511dbce, before the assist-gate keeper) agree with the runs from count 3 at -8 and -3 dBm, but at fast_hot -13 dBm the loop stays at count 1 with 0.567 V, under U1 at 0.665 V. Lowering U1 alone would add a stage at -18 dBm at slow_cold, where count 1 reaches 0.54 V, and count 2 there sits under D2. The count-1 output at -13 dBm at fast_hot must rise, or U1 and D2 must move together. At typical the same run at count 2 dipped from 1.27 to 1.07 V between 16 and 30 us before it recovered to 1.157 V, which looks like the floating assist gate of the bypassed stage that the keeper now holds. It was not re-run with the keeper.
 
+Core runs at count 1 (``core_count``, precharged near the settled output, 3 us) give 0.719 V at typical and 0.565 V at fast_hot at -13 dBm, and 0.478 V at slow_cold at -18 dBm, still falling by 2.5 mV over the last 0.2 us of a 10 us time constant. With the coupling capacitors of the bypassed stages 2 and 3 cut from the RF inputs, fast_hot at -13 dBm fell to 0.510 V, so the bypassed stages are not where count 1 loses its power; the count-1 input is further from the match than count 2's. If the settled slow_cold figure at -18 dBm lies near 0.47 V, the 0.54 V of the table in the design review is stale, and a U1 near 0.51 V would separate the two levels by about 8% either side, with D2 moved with it. That needs the per-count tables at every corner, which come with the model.
+
 Up request inside the wait
 --------------------------
 
 An up pulse that arrives during the four-cycle wait after an addition is cleared when the wait ends, and by then the shunt has pulled the output about 0.35 V under U2, so the next addition waits for the next crossing. This costs up to 2 cycles (13.0 against 11.25 cycles at typical in ``settling_phase``), well inside the 32-cycle limit, so it is kept.
 
-Stress fixes tried on the previous commit
------------------------------------------
+Stress fixes merged
+-------------------
 
-Not merged yet. On commit 511dbce, before the assist-gate keeper, three changes let the stress bench finish at every corner and brought stage_switches from 2.4 to 3.6 V down to 1.5 to 1.7 V (``stress``, schematic: 1.565 V at typical, 1.702 V at slow_cold, 1.733 V at fast_hot, junction 3.45, 3.49 and 3.37 V). The idle PMOS-assist pump latched with one plate at its source and the other on no path, so a 0.3/0.13 um NMOS from pump1 to pump2, gated by the assist gate, ties the plates together once the gate is released. Sharp phase edges on the first cycles after a stage change put vdd plus the plate's offset across the NMOS driver's clamp pair (1.4 V at fast_hot), so 30 kOhm of rhigh in series with each flying capacitor slows the edges to about 0.5 ns. The stop at 26.5 us came from the co-simulation at the breakpoint of the step after the clock stop, and a 10 ns breakpoint-free step avoids it. The worst devices left are the divider's keeper-supply pass device xor3 (gate to source on a count-change edge, 1.565 V at typical and 1.733 V at fast_hot, where the rail itself is 1.32 V) and stage 3's PMOS pump restarting after a removal at slow_cold (1.70 V). These changes must be merged with the keeper and re-run before the stress row can move.
+On commit 511dbce, before the assist-gate keeper, three changes let the stress bench finish at every corner (1.565, 1.702 and 1.733 V at typical, slow_cold and fast_hot): the plate equaliser in the PMOS-assist pump, 30 kOhm of rhigh in series with each flying capacitor of the NMOS drivers (sharp phase edges in the first cycles after a stage change had put vdd plus the plate's offset, 1.4 V at fast_hot, across the driver's clamp pair), and the breakpoint-free step of the bench. The shunt level shifter's long NMOS pull-down, which saw the whole stage voltage gate to drain on a fast output rise, became a 2 MOhm rhigh with no gate.
+
+Merged with the keeper, the four changes gave 1.565 V at typical and 1.733 V at fast_hot (divider keeper-supply pass devices xor2 and xor3, gate to source at 11.63 us) and 1.652 V at slow_cold (stage 2's NMOS assist XMnb, gate to drain at 20.12 us), with junction met at 3.45, 3.48 and 3.36 V (``stress``, schematic). But ``pce`` at fast_hot and -3 dBm fell from 20.27 to 20.03%, 0.03 points above the limit. Runs with one change taken out at a time (``pce``, fast_hot, -3 dBm) gave 20.05% without the plate equaliser, 20.23% without the series rhigh and 20.03% with the long NMOS back, so the series rhigh cost 0.2 points. It was taken out, because the worst stress figure was not on the driver it protects.
+
+A record of the divider's select lines over the count change at 11.63 us (stress deck to 12 us at typical) showed the cause of the divider figure: the co-simulation's output bridge steps its output within one time step although its t_rise is 1 ns, and the step kicked the boundary inverters' outputs through their Miller capacitance to 1.363 V on the falling select and -0.202 V on the rising one, which the pass devices between them saw as 1.565 V. The same step from a bridge on its own into a kit inverter at fast_hot overshoots by 0.16 V; 10 kOhm in series with 2 fF of wire cuts it to 27 mV and 30 kOhm to 13 mV. The bench harness now has 10 kOhm and 2 fF between each bridge output and its boundary cell, standing for the controller's driving cell and a short wire. This also lowered PCE: at fast_hot and -3 dBm from 20.23 to 20.04%, and at slow_cold and -8 dBm from 34.58 to 34.04%. The pumps had been taking the bridge's overshoot as extra gate drive, so the earlier figures were high by that much.
+
+With the bridge edges mended the bench gives 1.545 V at typical and 1.690 V at slow_cold, on stage 2's NMOS assist gate to drain on the steps at 19.5 and 20.1 us: its gate is pumped a rail above bot, and the RF trough takes its drain below bot before the stage has charged. At fast_hot the worst is 1.555 V on the divider's thick-oxide D2 cascode, gate to source at 3.1 us during start-up. Junction bias stays at 3.45, 3.48 and 3.36 V, inside 12 V (``stress``, schematic, each corner). The assist's gate drive and the RF swing on its drain together exceed 1.32 V on a step, so a lower pumped level, which costs PCE, or a slower pump start after each count change is the next thing to try.
+
+At fast_hot the rail is 1.32 V, the stress limit itself, so any edge on a rail-domain node that overshoots the rail by a few millivolts puts a device over the limit. Kit inverters driven by cell-like edges still overshoot by 10 to 30 mV there. The stress row at fast_hot therefore needs the rail-domain devices kept clear of full-rail edges, which the present logic interface does not do.
+

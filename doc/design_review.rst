@@ -92,7 +92,7 @@ Second review
      - In reset, or before the clock starts, every switch was open, so stages 2 and 3 got no RF and stage 1 alone, unloaded, charged past 1.32 V at -3 dBm.
      - serious
      - Isolation switches are held closed by their own stage nodes and need no clock or rail. Only the bypasses are normally open, so reset and a stopped clock give three active stages.
-     - Isolation switches are transmission gates gated by their stage's top and bottom nodes, with pumped assists beside them while the clock runs, and the bypasses open without clock at count 3. The ``stress`` bench ends with -3 dBm after the clock has stopped at count 3, the switch state of reset too: at typical the run finishes and its worst figure comes earlier (3.53 V at 12.6 us), while at slow_cold and fast_hot it stops on the -3 dBm step after the clock stop, so this case is still open there (``stress`` row, pending). A run with reset held was not made separately.
+     - Isolation switches are transmission gates gated by their stage's top and bottom nodes, with pumped assists beside them while the clock runs, and the bypasses open without clock at count 3. The ``stress`` bench ends with -3 dBm after the clock has stopped at count 3, the switch state of reset too: the run finishes at every corner, and its worst figures come before the clock stop (1.545, 1.690 and 1.555 V at typical, slow_cold and fast_hot, ``stress``), so the clock-stopped case at -3 dBm stays under them; the row itself is pending. A run with reset held was not made separately.
    * - 14
      - The shunt pulls the output back below U(n) within about 60 ns, so a 4 MHz synchroniser samples the up signal about once in eleven periods, and settling can be late or missed.
      - serious
@@ -147,7 +147,7 @@ The first cut on transistors was reviewed from its netlists, benches, measuremen
      - The stress bench could not finish. Nodes with no DC path once their devices turn off floated under trapezoidal integration, and the deck's second transient could not reuse the co-simulation.
      - serious
      - A DC path for every node (rhigh keepers on the shunt level shifters' cascode nodes, held sources and gates on the divider's unselected cascodes, plate keepers in the pumps), and the whole sequence, clock stop included, in one transient.
-     - The bench now finishes at typical: 3.53 V worst (stage 3's PMOS-assist pump, 12.6 us) and 3.98 V of junction bias. At slow_cold and fast_hot it stops at 26.5 us on the -3 dBm step after the clock stop, and the record up to there reaches 3.62 and 2.39 V on the same pump. The ``stress`` and ``junction`` rows stay pending, and both faults are in the design notes.
+     - The bench finishes at every corner (``stress``, schematic): 1.545 V at typical and 1.690 V at slow_cold (stage 2's NMOS assist, gate to drain on a step) and 1.555 V at fast_hot (divider D2 cascode, gate to source at start-up), against 3.53 V at typical before, and junction bias of 3.45, 3.48 and 3.36 V, so ``junction`` is met. The idle PMOS-assist pump got a plate equaliser, the shunt level shifter a resistive pull-down, the step after the clock stop lost its breakpoint, and the co-simulation bridge now gives cell-like edges (its step had kicked the divider's select lines 0.16 V beyond the rails). ``stress`` stays pending with four attempts in the design notes.
    * - 22
      - The whole circuit cost 87 to 97 CPU s per simulated microsecond, 94% of it in the 217 transistors that move at 4 MHz or slower, and CI took 91 minutes on 8 cores.
      - serious
