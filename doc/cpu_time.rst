@@ -108,9 +108,7 @@ Each whole-circuit bench runs only as long as its measurement needs.
 CI
 --
 
-The clean-clone CI run of commit cd7c74d (171 MOS, sensitivity bench of 14 us) took 4486 s (75 minutes) of wall time on 8 cores, with two or three other whole-circuit runs beside it throughout, so it was slower than an unloaded run. Its per-bench minutes were not tabulated. The table below is from the earlier run of 37e0b33.
-
-The clean-clone CI run of commit 37e0b33 took 3518 s (59 minutes) of wall time on 8 cores, with one other whole-circuit run beside it for its first 25 minutes. The minutes of each run below are wall minutes of its one ngspice thread, eight runs at a time, so they are close to its CPU minutes.
+The clean-clone CI run of commit ea8cda6 (171 MOS, cell-like edges from the co-simulation bridge) took 3993 s (67 minutes) of wall time on 8 cores, with nothing else running on the machine. The minutes of each run below are wall minutes of its one ngspice thread, read from the times of its deck and its log, with up to eight runs at a time, so they are close to its CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -122,44 +120,45 @@ The clean-clone CI run of commit 37e0b33 took 3518 s (59 minutes) of wall time o
      - fast_hot
    * - function
      - 37 us
-     - 42.4
-     - 42.9
-     - 42.0
+     - 46.1
+     - 47.8
+     - 46.7
    * - stress
-     - 29.5 us (26.5 us where it stops)
-     - 31.7
-     - 28.7
-     - 27.5
+     - 29.5 us
+     - 36.8
+     - 36.9
+     - 36.1
    * - sensitivity (-13 dBm)
-     - 20 us
-     - 25.5
-     - 26.2
-     - 25.1
+     - 14 us
+     - 21.0
+     - 21.4
+     - 19.2
    * - sensitivity (-15 dBm, stretch row)
-     - 20 us
-     - 19.3
+     - 14 us
+     - 17.7
      - not run (typical only)
      - not run (typical only)
    * - pce (-8 dBm)
      - 10 us
-     - 14.9
-     - 15.3
-     - 12.0
+     - 15.2
+     - 15.5
+     - 14.0
    * - pce (-3 dBm)
      - 10 us
-     - 12.7
-     - 12.6
-     - 11.7
+     - 14.5
+     - 13.9
+     - 13.1
    * - rail
      - 8 us
-     - 8.8
+     - 10.9
      - not run (typical only)
      - not run (typical only)
-   * - startup, comparator (30 samples), planted fault (30 samples)
+   * - startup, comparator (30 samples, 2 to 3 s each)
      - block benches
      - under 2 in all
-     - under 1
-     - under 1
+     - 0.4
+     - 0.5
 
-The whole-circuit runs add up to about 400 CPU minutes, against 530 for the first cut and against the aim of 360. The function bench costs 69 s per simulated microsecond under CI's load. The wall time of 59 minutes misses the 50-minute budget, and both stay in the pending list (item cpu-per-us). The longest run, the function bench at 43 minutes, sets the floor of the wall time on any number of cores. On 2 cores the same runs would take about 3.4 hours, beyond CI's 2 hours, so a machine with fewer cores needs the cost cut further before it can run this CI.
+The whole-circuit runs add up to about 437 CPU minutes, and the planted comparator fault adds 9 s, against the aim of 360. The stress bench now runs its whole 29.5 us at every corner, where it stopped at 26.5 us before, and the sensitivity bench was cut from 20 to 14 us. The function bench costs 75 to 78 s per simulated microsecond with eight runs sharing the machine. The wall time of 67 minutes misses the 50-minute budget, and both stay in the pending list (item cpu-per-us). The longest run, the function bench at 48 minutes, sets the floor of the wall time on any number of cores. On 2 cores the same runs would take about 3.6 hours, beyond CI's 2 hours, so a machine with fewer cores needs the cost cut further before it can run this CI.
 
+Earlier runs: the clean-clone CI run of cd7c74d took 4486 s (75 minutes) on 8 cores with two or three other simulations beside it, and that of 37e0b33 took 3518 s (59 minutes), about 400 CPU minutes, with the stress bench stopping at 26.5 us at two corners and one other run beside it for its first 25 minutes.

@@ -585,7 +585,7 @@ On commit 511dbce, before the assist-gate keeper, three changes let the stress b
 
 Merged with the keeper, the four changes gave 1.565 V at typical and 1.733 V at fast_hot (divider keeper-supply pass devices xor2 and xor3, gate to source at 11.63 us) and 1.652 V at slow_cold (stage 2's NMOS assist XMnb, gate to drain at 20.12 us), with junction met at 3.45, 3.48 and 3.36 V (``stress``, schematic). But ``pce`` at fast_hot and -3 dBm fell from 20.27 to 20.03%, 0.03 points above the limit. Runs with one change taken out at a time (``pce``, fast_hot, -3 dBm) gave 20.05% without the plate equaliser, 20.23% without the series rhigh and 20.03% with the long NMOS back, so the series rhigh cost 0.2 points. It was taken out, because the worst stress figure was not on the driver it protects.
 
-A record of the divider's select lines over the count change at 11.63 us (stress deck to 12 us at typical) showed the cause of the divider figure: the co-simulation's output bridge steps its output within one time step although its t_rise is 1 ns, and the step kicked the boundary inverters' outputs through their Miller capacitance to 1.363 V on the falling select and -0.202 V on the rising one, which the pass devices between them saw as 1.565 V. The same step from a bridge on its own into a kit inverter at fast_hot overshoots by 0.16 V; 10 kOhm in series with 2 fF of wire cuts it to 27 mV and 30 kOhm to 13 mV. The bench harness now has 10 kOhm and 2 fF between each bridge output and its boundary cell, standing for the controller's driving cell and a short wire. This also lowered PCE: at fast_hot and -3 dBm from 20.23 to 20.04%, and at slow_cold and -8 dBm from 34.58 to 34.04%. The pumps had been taking the bridge's overshoot as extra gate drive, so the earlier figures were high by that much.
+A record of the divider's select lines over the count change at 11.63 us (stress deck to 12 us at typical) showed the cause of the divider figure: the co-simulation's output bridge steps its output within one time step although its t_rise is 1 ns, and the step kicked the boundary inverters' outputs through their Miller capacitance to 1.363 V on the falling select and -0.202 V on the rising one, which the pass devices between them saw as 1.565 V. The same step from a bridge on its own into a kit inverter at fast_hot overshoots by 0.16 V; 10 kOhm in series with 2 fF of wire cuts it to 27 mV and 30 kOhm to 13 mV. The bench harness now has 10 kOhm and 2 fF between each bridge output and its boundary cell, standing for the controller's driving cell and a short wire. This also lowered PCE: at fast_hot and -3 dBm from 20.23 to 20.04%, and at slow_cold and -8 dBm from 34.58 to 34.04%. The pumps had been taking the bridge's overshoot as extra gate drive, so the earlier figures were high by that much. In the CI run of ea8cda6 the stretch row at -15 dBm and typical fell from 1.006 to 0.9985 V, just under its 1.0 V.
 
 With the bridge edges mended the bench gives 1.545 V at typical and 1.690 V at slow_cold, on stage 2's NMOS assist gate to drain on the steps at 19.5 and 20.1 us: its gate is pumped a rail above bot, and the RF trough takes its drain below bot before the stage has charged. At fast_hot the worst is 1.555 V on the divider's thick-oxide D2 cascode, gate to source at 3.1 us during start-up. Junction bias stays at 3.45, 3.48 and 3.36 V, inside 12 V (``stress``, schematic, each corner). The assist's gate drive and the RF swing on its drain together exceed 1.32 V on a step, so a lower pumped level, which costs PCE, or a slower pump start after each count change is the next thing to try.
 

@@ -127,7 +127,7 @@ The first cut on transistors was reviewed from its netlists, benches, measuremen
      - At slow_cold the upper stages run at 0.36 V (count 2, -13 dBm) to 0.54 V (count 3, -8 dBm). Their isolation gates, driven only by the stage's own nodes and an NMOS assist under body bias, pass the RF swing only near bot, so the upper stages add little charge.
      - fatal
      - A PMOS assist with its gate pumped about the rail below top, beside the NMOS assist pumped about the rail above bot, so one of the two has nearly a rail of drive over the whole swing. The stage-held gate stays for the case with no clock or rail.
-     - Core bench ``core_count`` at slow_cold, stage voltages n1, n2 - n1 and vout - n2 before and after (87 nH match): count 2 at -13 dBm 0.766, 0.067, -0.009 V (0.824 V out) before, 0.693, 0.407, -0.009 V (1.091 V out) after; count 3 at -8 dBm 16.4% PCE before, 23.3% after. Whole circuit: ``pce`` at slow_cold and -8 dBm gives 34.7% (met). ``sensitivity`` at slow_cold first settled near 0.9 V, because the PMOS-assist gate of the bypassed stage 3 floated and was walked down by the RF (``sensitivity_trace``, design notes). With a keeper on that gate the row gives 1.303 V at slow_cold, 1.319 V at typical and 1.134 V at fast_hot (met, ``sensitivity`` on the schematic at each corner).
+     - Core bench ``core_count`` at slow_cold, stage voltages n1, n2 - n1 and vout - n2 before and after (87 nH match): count 2 at -13 dBm 0.766, 0.067, -0.009 V (0.824 V out) before, 0.693, 0.407, -0.009 V (1.091 V out) after; count 3 at -8 dBm 16.4% PCE before, 23.3% after. Whole circuit: ``pce`` at slow_cold and -8 dBm gives 34.7% (met). ``sensitivity`` at slow_cold first settled near 0.9 V, because the PMOS-assist gate of the bypassed stage 3 floated and was walked down by the RF (``sensitivity_trace``, design notes). With a keeper on that gate the row gives 1.293 V at slow_cold, 1.309 V at typical and 1.129 V at fast_hot (met, ``sensitivity`` on the schematic, CI run of ea8cda6).
    * - 18
      - At count 3 with the output at 2.9 V or more, the U1 multiplexer switch has its drain at 0.455 of the output and its gate at 0 V, so its gate to drain voltage is 1.35 V at 2.96 V out and 1.52 V at U3.
      - serious
@@ -142,7 +142,7 @@ The first cut on transistors was reviewed from its netlists, benches, measuremen
      - The match was centred on a small-signal admittance at count 2 and 1 V out. At -3 dBm count 3 presents 4.5 to 4.7 kOhm, so 38 to 45% of the power was reflected and PCE there was 17.0 to 17.5% at every corner.
      - fatal
      - The match was recentred from large-signal runs at the count that each level uses: 72 nH a side (Q of 30, was 87 nH) and a 0.15 pF trim (was 0.13 pF). The trade is given in the design notes.
-     - Block bench ``loss_budget`` at nine points (design notes, with the isolation switches of the first cut): at -3 dBm reflection fell from 38 to 45% to 17 to 27%, and PCE rose to 20.2 to 21.0%. Whole circuit: ``pce`` at -3 dBm gives 21.08% at typical, 20.87% at slow_cold and 20.27% at fast_hot, so ``pce_m3`` is met at every corner, with 0.27 points at fast_hot against the aim of 1 point.
+     - Block bench ``loss_budget`` at nine points (design notes, with the isolation switches of the first cut): at -3 dBm reflection fell from 38 to 45% to 17 to 27%, and PCE rose to 20.2 to 21.0%. Whole circuit: ``pce`` at -3 dBm gives 20.91% at typical, 20.68% at slow_cold and 20.04% at fast_hot (CI run of ea8cda6, with cell-like edges from the co-simulation bridge; 21.08, 20.87 and 20.27% before), so ``pce_m3`` is met at every corner, with 0.04 points at fast_hot against the aim of 1 point.
    * - 21
      - The stress bench could not finish. Nodes with no DC path once their devices turn off floated under trapezoidal integration, and the deck's second transient could not reuse the co-simulation.
      - serious
@@ -152,7 +152,7 @@ The first cut on transistors was reviewed from its netlists, benches, measuremen
      - The whole circuit cost 87 to 97 CPU s per simulated microsecond, 94% of it in the 217 transistors that move at 4 MHz or slower, and CI took 91 minutes on 8 cores.
      - serious
      - 169 transistors in place of 229: inverters at the controller boundary, clock gating for the switch drivers in the controller, pump-only drivers, one bias core for both comparators and an 11-device reset. The reset delay was cut from about 5 to 1.6 us, and each bench's simulated time is set by what must happen in it (CPU time page).
-     - First microsecond of the ``pce`` deck at -8 dBm, typical, old and new run side by side on one loaded machine: 112 s and 88 s (-21%). The clean-clone CI run of 37e0b33 took 59 minutes on 8 cores and about 400 CPU minutes (530 before), and the function bench cost 69 s per simulated microsecond there, so the aims of 60 s, 360 CPU minutes and 50 minutes are still missed and listed as pending.
+     - First microsecond of the ``pce`` deck at -8 dBm, typical, old and new run side by side on one loaded machine: 112 s and 88 s (-21%). The clean-clone CI run of 37e0b33 took 59 minutes on 8 cores and about 400 CPU minutes (530 before), and the function bench cost 69 s per simulated microsecond there, so the aims of 60 s, 360 CPU minutes and 50 minutes are still missed and listed as pending. The clean-clone CI run of ea8cda6, with the stress bench running its whole 29.5 us at every corner, took 67 minutes on 8 cores with nothing beside it and about 437 CPU minutes.
    * - 23
      - Five benches included the kit's standard-cell netlist by the absolute path of one machine.
      - minor
@@ -188,4 +188,4 @@ The count that each named level settles at, from the settled core outputs at eac
      - 3 (3.23 V)
      - 3 (3.19 V)
 
-These counts were read against D3 at 1.29 V, where counts 2 and 3 were both stable at -13 dBm at typical and fast_hot. D3 now shares the U2 tap and trips at 1.488 V (``thresholds`` at typical, one sample), so count 3 at -13 dBm lies under D3 at every corner and -13 dBm settles at count 2 (``sensitivity``: 1.319, 1.303 and 1.134 V at typical, slow_cold and fast_hot). At fast_hot the count-3 output at -13 dBm clears D3 by 3.7% and the count-2 output at -8 dBm clears U2 by 8.3%, both under the 10% of rule 2, so the item stays listed as pending. Reached from count 1 (``from_below``, commit 511dbce), fast_hot stays at count 1 at -13 dBm with 0.567 V, under U1, so counts 1 and 2 are both stable there. This is listed as pending.
+These counts were read against D3 at 1.29 V, where counts 2 and 3 were both stable at -13 dBm at typical and fast_hot. D3 now shares the U2 tap and trips at 1.488 V (``thresholds`` at typical, one sample), so count 3 at -13 dBm lies under D3 at every corner and -13 dBm settles at count 2 (``sensitivity``, CI run of ea8cda6: 1.309, 1.293 and 1.129 V at typical, slow_cold and fast_hot). At fast_hot the count-3 output at -13 dBm clears D3 by 3.7% and the count-2 output at -8 dBm clears U2 by 8.3%, both under the 10% of rule 2, so the item stays listed as pending. Reached from count 1 (``from_below``, commit 511dbce), fast_hot stays at count 1 at -13 dBm with 0.567 V, under U1, so counts 1 and 2 are both stable there. This is listed as pending.

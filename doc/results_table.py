@@ -38,7 +38,10 @@ def main(argv=None):
         worst = pick(records, key=lambda r: float(r["value"]))
         value = float(worst["value"])
         met = value >= row["min"] if "min" in row else value <= row["max"]
-        print(f"| {row['name']} | {limit} | {value:.4g} | {'met' if met else 'missed'} | {worst['where']} | {worst['netlist']} | {args.run} |")
+        where = worst["where"]
+        if len(records) > 1 and all(float(r["value"]) == value for r in records):
+            where = "every corner"
+        print(f"| {row['name']} | {limit} | {value:.4g} | {'met' if met else 'missed'} | {where} | {worst['netlist']} | {args.run} |")
 
 
 if __name__ == "__main__":
