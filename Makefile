@@ -64,15 +64,15 @@ recorded: rtl
 # loss budget at each level's count, each run started near its own settled state
 LOSS := $(RECORDED) loss_budget
 loss-budget: rtl
-	$(LOSS) --corner tt --at count=2 --at pin_dbm=-13 --at n1_start=0.693 --at n2_start=1.254 --at vout_start=1.254
-	$(LOSS) --corner tt --at count=3 --at pin_dbm=-8 --at n1_start=0.857 --at n2_start=1.621 --at vout_start=2.375
-	$(LOSS) --corner tt --at count=3 --at pin_dbm=-3 --at n1_start=1.139 --at n2_start=2.188 --at vout_start=3.245
-	$(LOSS) --corner slow_cold --at count=2 --at pin_dbm=-13 --at n1_start=0.823 --at n2_start=0.905 --at vout_start=0.90
-	$(LOSS) --corner slow_cold --at count=3 --at pin_dbm=-8 --at n1_start=0.960 --at n2_start=1.839 --at vout_start=1.817
-	$(LOSS) --corner slow_cold --at count=3 --at pin_dbm=-3 --at n1_start=1.147 --at n2_start=2.189 --at vout_start=3.228
-	$(LOSS) --corner fast_hot --at count=2 --at pin_dbm=-13 --at n1_start=0.610 --at n2_start=1.129 --at vout_start=1.123
-	$(LOSS) --corner fast_hot --at count=3 --at pin_dbm=-8 --at n1_start=0.832 --at n2_start=1.586 --at vout_start=2.342
-	$(LOSS) --corner fast_hot --at count=3 --at pin_dbm=-3 --at n1_start=1.110 --at n2_start=2.140 --at vout_start=3.184
+	$(LOSS) --corner tt --at count=2 --at pin_dbm=-13 --at n1_start=0.706 --at n2_start=1.313 --at vout_start=1.310
+	$(LOSS) --corner tt --at count=3 --at pin_dbm=-8 --at n1_start=0.871 --at n2_start=1.653 --at vout_start=2.427
+	$(LOSS) --corner tt --at count=3 --at pin_dbm=-3 --at n1_start=1.139 --at n2_start=2.185 --at vout_start=3.241
+	$(LOSS) --corner slow_cold --at count=2 --at pin_dbm=-13 --at n1_start=0.734 --at n2_start=1.321 --at vout_start=1.308
+	$(LOSS) --corner slow_cold --at count=3 --at pin_dbm=-8 --at n1_start=0.874 --at n2_start=1.634 --at vout_start=2.411
+	$(LOSS) --corner slow_cold --at count=3 --at pin_dbm=-3 --at n1_start=1.153 --at n2_start=2.201 --at vout_start=3.250
+	$(LOSS) --corner fast_hot --at count=2 --at pin_dbm=-13 --at n1_start=0.606 --at n2_start=1.129 --at vout_start=1.125
+	$(LOSS) --corner fast_hot --at count=3 --at pin_dbm=-8 --at n1_start=0.833 --at n2_start=1.588 --at vout_start=2.345
+	$(LOSS) --corner fast_hot --at count=3 --at pin_dbm=-3 --at n1_start=1.103 --at n2_start=2.120 --at vout_start=3.151
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSS := signoff sim benches/crossings.toml

@@ -108,10 +108,11 @@ rload vout 0 100k
 set num_threads=1
 save v(vout) v(n1) v(n2) v(ap) v(an) v(rfp) v(rfn) i(vip) i(vin)
 
-* one time constant to judge the drift over, and the microsecond of averages
-let run = tau + 1u
-if run lt 1.5u
-  let run = 1.5u
+* 1.5 us for the sag that every start shows and recovers from within about 1.3 us, then one
+* time constant to judge the drift over, which holds the microsecond of averages
+let run = tau + 1.5u
+if run lt 2.5u
+  let run = 2.5u
 end
 set runtime = "$&run"
 tran 20p $runtime 0 20p uic

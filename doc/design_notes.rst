@@ -333,7 +333,7 @@ The trim is shared by every count, so the count-to-count step in input capacitan
 
 The bench starts the storage, the coupling capacitors, the switch gates and the shunt level shifters at their settled voltages, and judges the drift of the output over the last time constant (100 kOhm times the storage in series, 2.6 us at count 2 and 1.5 us at count 3). Even so, every run starts with a sag of 2 to 11% that recovers within about 1.3 us, and its cause is not found yet. With the new match the -3 dBm points pass the 0.2% test at every corner. The others do not, and their last-microsecond figures read up to 2% of output below the value extrapolated from the end of the run at typical and fast_hot. The slow_cold points at -13 and -8 dBm are further from settled, because the upper stages barely conduct there (n2 ends above the output at -8 dBm).
 
-The nine points rerun on the present core (``loss_budget``, 72 nH and 0.15 pF, PMOS assists in place) give the budget below. Only fast_hot at -3 dBm passed the settling test, and every other point was still rising (drift column), so those outputs read low, by up to about 15% at slow_cold and -13 dBm. The divider takes 0.45% of the load current by its 22 MOhm string, so it and the idle shunts take under 0.5% of the load power and are left out of the table.
+The nine points were rerun on the present core (``loss_budget``, 72 nH and 0.15 pF, PMOS assists and the assist-gate keeper in place, schematic, reltol=1e-4, gear, 20 ps), twice: first from the starts of the earlier runs, then from the settled values that the first runs extrapolated, with 1.5 us added before the last time constant so that the drift is judged after the start-up sag. Only fast_hot at -3 dBm passes the 0.2% drift test, because the sag recovers more slowly than 1.5 us. But the last-microsecond output now lies within 0.4% of the value extrapolated from the end of the run at typical and fast_hot (under 1% of PCE), and within 0.6 to 2.0% at slow_cold, against up to about 15% low in the earlier runs. The divider takes 0.45% of the load current by its 22 MOhm string, so it and the idle shunts take under 0.5% of the load power and are left out of the table.
 
 .. list-table::
    :header-rows: 1
@@ -342,6 +342,7 @@ The nine points rerun on the present core (``loss_budget``, 72 nH and 0.15 pF, P
      - level (dBm)
      - count
      - output (V)
+     - extrapolated output (V)
      - drift (%)
      - reflected (%)
      - inductors (%)
@@ -352,88 +353,96 @@ The nine points rerun on the present core (``loss_budget``, 72 nH and 0.15 pF, P
    * - tt
      - -13
      - 2
-     - 1.284
-     - 3.7
-     - 6.1
-     - 29.0
-     - 31.8
-     - 32.9
-     - 12.57
+     - 1.302
+     - 1.304
+     - 2.0
+     - 6.7
+     - 29.5
+     - 29.6
+     - 33.8
+     - 13.11
      - 0.197
    * - tt
      - -8
      - 3
-     - 2.414
-     - 5.9
-     - 6.2
-     - 19.3
-     - 37.5
-     - 36.8
-     - 5.87
+     - 2.421
+     - 2.429
+     - 1.7
+     - 6.1
+     - 19.4
+     - 37.3
+     - 37.0
+     - 5.89
      - 0.218
    * - tt
      - -3
      - 3
-     - 3.232
-     - 2.1
+     - 3.233
+     - 3.244
+     - 0.5
      - 21.3
      - 14.3
      - 43.3
-     - 20.8
+     - 20.9
      - 4.22
      - 0.237
    * - slow_cold
      - -13
      - 2
-     - 1.173
-     - 15.7
-     - 1.5
-     - 34.1
-     - 36.6
-     - 27.5
-     - 13.09
-     - 0.211
+     - 1.277
+     - 1.301
+     - 7.4
+     - 2.0
+     - 35.5
+     - 29.5
+     - 32.5
+     - 14.17
+     - 0.210
    * - slow_cold
      - -8
      - 3
-     - 2.258
-     - 12.7
-     - 11.6
-     - 19.4
-     - 36.6
-     - 32.2
+     - 2.306
+     - 2.353
+     - 7.4
+     - 11.4
+     - 19.5
+     - 35.3
+     - 33.6
      - 5.93
-     - 0.227
+     - 0.226
    * - slow_cold
      - -3
      - 3
-     - 3.217
-     - 2.7
-     - 25.9
-     - 13.9
-     - 39.4
-     - 20.7
-     - 4.16
+     - 3.230
+     - 3.249
+     - 1.5
+     - 26.0
+     - 14.0
+     - 38.9
+     - 20.8
+     - 4.20
      - 0.243
    * - fast_hot
      - -13
      - 2
-     - 1.118
-     - 3.8
-     - 23.0
-     - 20.1
-     - 31.6
-     - 25.0
-     - 11.55
+     - 1.121
+     - 1.125
+     - 0.7
+     - 23.2
+     - 20.2
+     - 31.4
+     - 25.1
+     - 11.60
      - 0.183
    * - fast_hot
      - -8
      - 3
-     - 2.342
-     - 1.9
+     - 2.343
+     - 2.347
+     - 0.5
      - 4.2
      - 17.9
-     - 43.1
+     - 43.0
      - 34.6
      - 5.65
      - 0.209
@@ -441,13 +450,16 @@ The nine points rerun on the present core (``loss_budget``, 72 nH and 0.15 pF, P
      - -3
      - 3
      - 3.150
-     - 0.6
+     - 3.152
+     - 0.1
      - 16.9
      - 14.0
      - 49.0
      - 19.8
      - 4.11
      - 0.229
+
+The -3 dBm points lose 17 to 26% of the power by reflection and 39 to 49% in the rectifier, and -13 dBm loses 20 to 36% in the inductors, where the Q of 30 costs most at the higher input resistance of count 2. The centre stays where it is. Moving it toward count 3 at -3 dBm would cut the reflection there, where pce_m3 has 0.04 points of margin at fast_hot, but would raise it at -13 dBm, where fast_hot already reflects 23% and the sensitivity row has 13% of margin (1.129 V); the match is revisited on the extracted core.
 
 Controller boundary cells
 -------------------------
