@@ -585,6 +585,8 @@ Not fixed yet. Runs that settle at count 1 at -18 dBm and then step up (``from_b
 
 Core runs at count 1 (``core_count``, precharged near the settled output, 3 us) give 0.719 V at typical and 0.565 V at fast_hot at -13 dBm, and 0.478 V at slow_cold at -18 dBm, still falling by 2.5 mV over the last 0.2 us of a 10 us time constant. With the coupling capacitors of the bypassed stages 2 and 3 cut from the RF inputs, fast_hot at -13 dBm fell to 0.510 V, so the bypassed stages are not where count 1 loses its power; the count-1 input is further from the match than count 2's. If the settled slow_cold figure at -18 dBm lies near 0.47 V, the 0.54 V of the table in the design review is stale, and a U1 near 0.51 V would separate the two levels by about 8% either side, with D2 moved with it. That needs the per-count tables at every corner, which come with the model.
 
+The fast_hot run at -13 dBm was repeated on commit ea8cda6, with the assist-gate keeper and the bridge's cell-like edges (``from_below``, schematic): it stays at count 1 with 0.566 V, settled within 0.0001%, so the double count there stands.
+
 Up request inside the wait
 --------------------------
 
