@@ -3,8 +3,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/stage_count.vvp
 
 STRESS_DECKS := benches/stress.sp benches/rail_down.sp benches/rail_ramp.sp
+CORE_NODES := rfp rfn vout n1 n2 shunt shunt on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b 0
 
-.PHONY: all rtl run test unit probes check-probes signoff sim recorded loss-budget crossings clean
+.PHONY: all rtl layout run test unit probes signoff sim recorded loss-budget crossings clean
 
 all: rtl
 
@@ -14,32 +15,37 @@ $(VVP): rtl/stage_count.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+# the drawn core and its blocks under build/gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	$(KLAYOUT) -r layout/rectifier_core.py
+
+# stress probes under build/probes, included by the decks
 probes:
 	@set -e; for deck in $(STRESS_DECKS); do $(PYTHON) benches/gen_stress.py --deck $$deck; done
-
-check-probes:
-	@set -e; for deck in $(STRESS_DECKS); do $(PYTHON) benches/gen_stress.py --check --deck $$deck; done
+	$(PYTHON) benches/gen_stress.py --deck benches/switch_stress.sp --top rectifier_core --instance xcore \
+		--nodes "$(CORE_NODES)"
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # whole-circuit step test at typical
-run: rtl
+run: rtl probes
 	signoff sim signoff/harvester.toml function --corner tt
 
 # one bench at one corner: make sim BENCH=pce CORNER=tt
-sim: rtl
+sim: rtl probes
 	signoff sim signoff/harvester.toml $(BENCH) --corner $(or $(CORNER),tt)
 
 signoff: rtl
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
-test: rtl check-probes unit signoff
+test: rtl probes unit signoff
 
 # block runs recorded in the design review
 RECORDED := signoff sim benches/recorded.toml
 WHOLE := signoff sim benches/whole.toml
-recorded: rtl
+recorded: rtl probes
 	$(RECORDED) core_count --corner tt --at count=1,2,3 --at pin_dbm=-18,-13,-8,-3
 	$(RECORDED) core_admittance --corner tt
 	$(RECORDED) bypass_drop --corner slow_cold,fast_hot

@@ -42,17 +42,19 @@ rlow low_src low_in 1k
 xbufsh shunt low_in vddl 0 sg13g2_buf_1
 
 * core and load
-xcore rfp rfn vout n1 n2 shunt on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b 0 rectifier_core
+xcore rfp rfn vout n1 n2 shunt shunt on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b 0 rectifier_core
 rload vout 0 100k
 .ic v(n1)={vstart} v(n2)={vstart} v(vout)={vstart}
-.ic v(xcore.xcs1.1)={vstart} v(xcore.xcs2.1)={vstart} v(xcore.xcs3.1)={vstart}
+.ic v(xcore.xcs1_1.1)={vstart} v(xcore.xcs1_2.1)={vstart} v(xcore.xcs1_3.1)={vstart}
++ v(xcore.xcs1_4.1)={vstart} v(xcore.xcs1_5.1)={vstart} v(xcore.xcs2_1.1)={vstart}
++ v(xcore.xcs2_2.1)={vstart} v(xcore.xcs3_1.1)={vstart} v(xcore.xcs3_2.1)={vstart}
 
 * stage 3 switches alone, held open at a count-3 operating point
 * The count-1 phases serve reversed, so the running pair holds this stage active.
 vtop3 top3 0 3.4
 vbot3 bot3 0 2.25
 vcasc3 casc3 0 1.1
-xopen rf_idle rf_idle xa_open xb_open top3 bot3 casc3 shunt by3_a by3_b on3_a on3_b 0 stage_switches
+xopen rf_idle rf_idle xa_open xb_open top3 bot3 casc3 shunt shunt by3_a by3_b on3_a on3_b 0 stage_switches
 rrf rf_idle 0 50
 xstage_open xa_open xb_open bot3 top3 0 ccdd_stage_high
 

@@ -63,7 +63,7 @@ rbot tap 0 {10meg*0.55/vtrip}
 xbufsh shunt tap vddl 0 sg13g2_buf_1
 
 * core and load
-xcore rfp rfn vout n1 n2 shunt on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b 0 rectifier_core
+xcore rfp rfn vout n1 n2 shunt shunt on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b 0 rectifier_core
 rload vout 0 100k
 
 .param v1={stages == 1 ? vguess : vguess/stages}
@@ -71,7 +71,9 @@ rload vout 0 100k
 
 * precharge, the inner plates of the storage capacitors included
 .ic v(n1)={v1} v(n2)={v2} v(vout)={vguess}
-.ic v(xcore.xcs1.1)={v1} v(xcore.xcs2.1)={v2} v(xcore.xcs3.1)={vguess}
+.ic v(xcore.xcs1_1.1)={v1} v(xcore.xcs1_2.1)={v1} v(xcore.xcs1_3.1)={v1} v(xcore.xcs1_4.1)={v1}
++ v(xcore.xcs1_5.1)={v1} v(xcore.xcs2_1.1)={v2} v(xcore.xcs2_2.1)={v2} v(xcore.xcs3_1.1)={vguess}
++ v(xcore.xcs3_2.1)={vguess}
 
 .control
 set num_threads=1

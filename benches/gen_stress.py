@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Write the device-stress probes of the stress bench.
+"""Write the device-stress probes that a stress deck includes.
 
-The harvester is flattened below the bench instance, and the two generated
-blocks of benches/stress.sp (the saved nodes and the checks run after each
-transient) are rewritten in place.
+The top is flattened below the bench instance into build/probes/DECK.spice: the
+saved nodes, and a control block of checks that runs after the deck's own
+transient. The deck includes that file between its transient and its report.
 """
 import argparse
 import os
@@ -100,6 +100,7 @@ def probe_lines(devices):
             if pins[pin] != pins["b"]:
                 high, low = (pins[pin], pins["b"]) if kind == "n" else (pins["b"], pins[pin])
                 check(lines, f"{vector(high)}-{vector(low)}", "junction", f"{path}:{pin}b")
+                check(lines, f"{vector(low)}-{vector(high)}", "forward", f"{path}:{pin}b")
         if kind == "p" and pins["b"] != "0":
             check(lines, vector(pins["b"]), "junction", f"{path}:well")
     return lines
@@ -110,23 +111,21 @@ def save_lines(devices):
     return [".save " + " ".join(f"v({n})" for n in nodes[i:i + 6]) for i in range(0, len(nodes), 6)]
 
 
-def replace_block(text, name, body):
-    begin, end = f"* {name} begin", f"* {name} end"
-    pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.S)
-    if not pattern.search(text):
-        raise ValueError(f"no '{begin}' ... '{end}' markers")
-    block = "\n".join([begin + " (written by benches/gen_stress.py)"] + body + [end])
-    return pattern.sub(lambda _: block, text)
+def probe_file(deck, devices):
+    lines = [f"* stress probes of {deck.name}, written by benches/gen_stress.py"]
+    lines += save_lines(devices)
+    lines += [".control"] + probe_lines(devices) + [".endc", ""]
+    return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the stress probes of a bench")
+    parser = argparse.ArgumentParser(description="write the stress probes of a deck")
     parser.add_argument("--deck", default=str(ROOT / "benches/stress.sp"))
+    parser.add_argument("--out", default=str(ROOT / "build/probes"))
     parser.add_argument("--top", default="harvester")
     parser.add_argument("--instance", default="xh")
     parser.add_argument("--nodes", default="rfp rfn vout vdd 0 vref clk",
                         help="bench nodes on the top's ports, in port order")
-    parser.add_argument("--check", action="store_true", help="fail if the deck is not up to date")
     parser.add_argument("netlists", nargs="*")
     args = parser.parse_args(argv)
 
@@ -134,22 +133,20 @@ def main(argv=None):
     if not args.netlists:
         netlists.append(str(ROOT / "benches/stage_count_cosim.spice"))
         netlists.append(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS))
+    deck = Path(args.deck)
+    target = Path(args.out) / f"{deck.stem}.spice"
     try:
         devices = list(flatten(read_subcircuits(netlists), args.top, args.nodes.split(), args.instance))
         if not devices:
             raise ValueError(f"no MOS below {args.top}")
-        deck = Path(args.deck)
-        text = deck.read_text()
-        updated = replace_block(text, "stress saves", save_lines(devices))
-        updated = replace_block(updated, "stress checks", probe_lines(devices))
+        include = f"$ROOT/build/probes/{target.name}"
+        if include not in deck.read_text():
+            raise ValueError(f"{deck} does not include {include}")
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(probe_file(deck, devices))
     except (OSError, ValueError) as error:
         sys.exit(f"gen_stress: {error}")
-    if args.check:
-        if updated != text:
-            sys.exit(f"gen_stress: {deck} is out of date; run benches/gen_stress.py")
-    else:
-        deck.write_text(updated)
-    print(f"gen_stress: {len(devices)} MOS probed in {deck.name}")
+    print(f"gen_stress: {len(devices)} MOS probed for {deck.name}")
 
 
 if __name__ == "__main__":

@@ -76,12 +76,14 @@ rbot tap 0 {10meg*0.55/vtrip}
 xbufsh shunt tap vddl 0 sg13g2_buf_1
 
 * core and load
-xcore rfp rfn vout n1 n2 shunt on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b 0 rectifier_core
+xcore rfp rfn vout n1 n2 shunt shunt on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b 0 rectifier_core
 rload vout 0 100k
 
 * precharge, the inner plates of the storage capacitors included
 .ic v(n1)={n1_start} v(n2)={n2_start} v(vout)={vout_start}
-.ic v(xcore.xcs1.1)={n1_start} v(xcore.xcs2.1)={n2_start} v(xcore.xcs3.1)={vout_start}
+.ic v(xcore.xcs1_1.1)={n1_start} v(xcore.xcs1_2.1)={n1_start} v(xcore.xcs1_3.1)={n1_start}
++ v(xcore.xcs1_4.1)={n1_start} v(xcore.xcs1_5.1)={n1_start} v(xcore.xcs2_1.1)={n2_start}
++ v(xcore.xcs2_2.1)={n2_start} v(xcore.xcs3_1.1)={vout_start} v(xcore.xcs3_2.1)={vout_start}
 
 * coupling capacitors at the middle of their stage
 .ic v(xcore.xa1)={n1_start/2} v(xcore.xb1)={n1_start/2}

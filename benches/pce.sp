@@ -13,7 +13,10 @@ vdd vdd 0 pwl(0 0 0.5u {vdd})
 * the storage capacitors' inner plates too, or the precharge is lost at t=0
 .param guess={output_guess(pin_dbm)}
 .ic v(vout)={guess} v(xh.n2)={0.68 * guess} v(xh.n1)={0.36 * guess}
-.ic v(xh.xcore.xcs3.1)={guess} v(xh.xcore.xcs2.1)={0.68 * guess} v(xh.xcore.xcs1.1)={0.36 * guess}
+.ic v(xh.xcore.xcs3_1.1)={guess} v(xh.xcore.xcs3_2.1)={guess} v(xh.xcore.xcs2_1.1)={0.68 * guess}
++ v(xh.xcore.xcs2_2.1)={0.68 * guess} v(xh.xcore.xcs1_1.1)={0.36 * guess}
++ v(xh.xcore.xcs1_2.1)={0.36 * guess} v(xh.xcore.xcs1_3.1)={0.36 * guess}
++ v(xh.xcore.xcs1_4.1)={0.36 * guess} v(xh.xcore.xcs1_5.1)={0.36 * guess}
 
 .control
 set num_threads=1

@@ -7,7 +7,9 @@ venvelope envelope 0 {side_amplitude(-8)}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 
 .ic v(vout)=2.3 v(xh.n2)=1.56 v(xh.n1)=0.83
-.ic v(xh.xcore.xcs3.1)=2.3 v(xh.xcore.xcs2.1)=1.56 v(xh.xcore.xcs1.1)=0.83
+.ic v(xh.xcore.xcs3_1.1)=2.3 v(xh.xcore.xcs3_2.1)=2.3 v(xh.xcore.xcs2_1.1)=1.56
++ v(xh.xcore.xcs2_2.1)=1.56 v(xh.xcore.xcs1_1.1)=0.83 v(xh.xcore.xcs1_2.1)=0.83
++ v(xh.xcore.xcs1_3.1)=0.83 v(xh.xcore.xcs1_4.1)=0.83 v(xh.xcore.xcs1_5.1)=0.83
 
 .control
 set num_threads=1

@@ -38,7 +38,7 @@ rsh shunt_src shunt_in 1k
 xbufsh shunt shunt_in vddl 0 sg13g2_buf_1
 
 * switches with their stage
-xsw rf rf xa xb top bot casc shunt on_a on_b by_a by_b 0 stage_switches
+xsw rf rf xa xb top bot casc shunt shunt on_a on_b by_a by_b 0 stage_switches
 xstage xa xb bot top 0 ccdd_stage_high
 
 .control

@@ -1,4 +1,4 @@
-.subckt stage_switches rfp rfn xa xb top bot casc shunt on_a on_b by_a by_b vss
+.subckt stage_switches rfp rfn xa xb top bot casc shunt hold on_a on_b by_a by_b vss
 
 * coupling
 * 0.38 pF: as in stage 1
@@ -39,29 +39,29 @@ Xbypass by_a by_b bot bypass_gate by_plate on_plate vss switch_driver
 XMbp top bypass_gate bot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * shunt level shift
-* 0.15 um by 3 um: sinks about 5 uA at vdd, enough to slew the shunt gate in 20 ns
-XMsink sink_low shunt vss vss sg13_lv_nmos w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 0.3 um: cascode on casc, keeps XMsink under 1 V
-XMcas1 sink_mid casc sink_low vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.3 um: cascode on bot, keeps XMcas1 under one stage voltage
-XMcas2 mirror bot sink_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.6 um by 0.5 um: mirror input, long for matching to XMm2
-XMm1 mirror mirror top top sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* 0.6 um by 0.5 um: one to one with XMm1
-XMm2 shunt_gate mirror top top sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* A long NMOS here saw the full stage voltage gate to drain on a fast output rise; a resistor has no gate.
-* 2 Mohm: under a microampere at 2 V, so the mirror wins and the gate still falls in 100 ns
-XRpd shunt_gate bot vss rhigh w=0.5u l=680u b=0
+* The sink current is mirrored into the shunt, so the shunt takes a set current and lets go as soon
+* as the sink stops. The weak sink alone runs at count 3, where a strong shunt emptied the storage
+* far past the comparator's hysteresis before it released.
+* 0.15 um by 10 um: about 1.5 uA at vdd, 15 uA in the shunt
+XMsink sink_low shunt vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 1.2 um by 3 um: about 40 uA at vdd, 0.4 mA in the shunt to hold counts 1 and 2 at their up threshold
+XMhold sink_low hold vss vss sg13_lv_nmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* 0.6 um: cascode on casc, keeps the sinks under 1 V
+XMcas1 sink_mid casc sink_low vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* 0.6 um: cascode on bot, keeps XMcas1 under one stage voltage
+XMcas2 mirror bot sink_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* 0.5 um by 0.3 um: mirror input
+XMm1 mirror mirror top top sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * cascode keepers
 * Each holds its node at the cascode gate while the shunt is off, so the cascodes stay
 * off and draw no mirror current. With the shunt on they take under 1 uA of the sink current.
-* 2 Mohm: as above
+* 2 Mohm: under a microampere at 2 V
 XRlow sink_low casc vss rhigh w=0.5u l=680u
-* 2 Mohm: as above
+* 2 Mohm: as XRlow
 XRmid sink_mid bot vss rhigh w=0.5u l=680u
 
 * shunt
-* 2.5 um: about 0.5 mA at one stage voltage of drive with body bias
-XMsh top shunt_gate bot vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* 5 um by 0.3 um: ten times XMm1
+XMsh bot mirror top top sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 .ends stage_switches

@@ -22,17 +22,32 @@ def test_every_mos_is_found_with_flat_nodes():
     assert found["xt.xi2.xp"] == ("p", {"d": "xt.mid", "g": "y", "s": "vdd", "b": "vdd"})
 
 
+def checks(lines):
+    """(expression, figure, label) of each generated check."""
+    found = []
+    for index, line in enumerate(lines):
+        if line.startswith("let probe = vecmax("):
+            figure = lines[index + 1].split("$")[1]
+            label = lines[index + 3].split(" = ")[1]
+            found.append((line[len("let probe = vecmax("):-1], figure, label))
+    return found
+
+
 def test_probes_cover_each_pair_and_junction_direction():
-    lines = "\n".join(gen_stress.probe_lines(devices()))
-    assert "vecmax(abs(v(xt.mid)-0))" in lines
-    assert "vecmax(abs(v(xt.mid)-v(a)))" in lines
+    lines = gen_stress.probe_lines(devices())
+    found = checks(lines)
+    assert ("abs(v(xt.mid)-0)", "vmax", "xt.xi1.xn:gs") in found
+    assert ("abs(v(xt.mid)-v(a))", "vmax", "xt.xi1.xn:gd") in found
     # nmos: drain above bulk is reverse bias; pmos: bulk above drain
-    assert "vecmax(v(a)-0)" in lines
-    assert "vecmax(v(vdd)-v(xt.mid))" in lines
-    assert "vecmax(0-v(xt.mid))" not in lines
-    assert "set vmax_at = xt.xi1.xn:gs" in lines
+    assert ("v(a)-0", "junction", "xt.xi1.xn:db") in found
+    assert ("v(vdd)-v(xt.mid)", "junction", "xt.xi2.xp:db") in found
+    # forward bias is the same pair the other way round, never a reverse figure
+    assert ("0-v(a)", "forward", "xt.xi1.xn:db") in found
+    assert ("v(xt.mid)-v(vdd)", "forward", "xt.xi2.xp:db") in found
+    assert ("0-v(xt.mid)", "junction", "xt.xi2.xn:db") not in found
+    assert ("v(vdd)-v(xt.mid)", "forward", "xt.xi2.xp:db") not in found
     # the instant of a new worst is the last time the probe reaches it
-    assert "let instant = 1e6 * vecmax(time * (abs(v(xt.mid)-0) ge probe))" in lines
+    assert "  let instant = 1e6 * vecmax(time * (abs(v(xt.mid)-0) ge probe))" in lines
 
 
 def test_a_tied_pair_is_not_probed():
@@ -55,6 +70,20 @@ def test_port_count_mismatch_fails():
         list(gen_stress.flatten(subcircuits, "outer", ["a", "y", "vdd"], "xt"))
 
 
-def test_deck_without_markers_fails(tmp_path):
-    with pytest.raises(ValueError, match="markers"):
-        gen_stress.replace_block("title\n.end\n", "stress checks", ["x"])
+def test_deck_that_does_not_include_its_probes_fails(tmp_path):
+    deck = tmp_path / "plain.sp"
+    deck.write_text("title\n.end\n")
+    with pytest.raises(SystemExit, match="does not include"):
+        gen_stress.main(["--deck", str(deck), "--out", str(tmp_path), "--top", "outer",
+                         "--nodes", "a y vdd 0", NETLIST])
+    assert not (tmp_path / "plain.spice").exists()
+
+
+def test_probe_file_saves_nodes_and_checks_after_the_deck(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.include $ROOT/build/probes/bench.spice\n.end\n")
+    gen_stress.main(["--deck", str(deck), "--out", str(tmp_path), "--top", "outer",
+                     "--nodes", "a y vdd 0", NETLIST])
+    text = (tmp_path / "bench.spice").read_text().splitlines()
+    assert text[1].startswith(".save ")
+    assert text.index(".control") < text.index(".endc") == len(text) - 1
