@@ -5,7 +5,7 @@ VVP := build/rtl/stage_count.vvp
 STRESS_DECKS := benches/stress.sp benches/rail_down.sp benches/rail_ramp.sp
 CORE_NODES := rfp rfn vout n1 n2 shunt shunt on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b 0
 
-.PHONY: all rtl layout run test unit probes signoff sim recorded loss-budget crossings clean
+.PHONY: all rtl layout picture run test unit probes signoff sim recorded loss-budget crossings clean
 
 all: rtl
 
@@ -20,11 +20,21 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	$(KLAYOUT) -r layout/rectifier_core.py
 
-# stress probes under build/probes, included by the decks
-probes:
-	@set -e; for deck in $(STRESS_DECKS); do $(PYTHON) benches/gen_stress.py --deck $$deck; done
+# the committed picture of the drawn core
+picture: layout
+	$(KLAYOUT) -r layout/picture.py
+
+build/extracted/rectifier_core.spice: layout
+	signoff extract signoff/rectifier_core.toml rectifier_core
+
+# stress probes under build/probes, included by the decks; the harvester's core is its extraction
+PROBE_NETLISTS := $(filter-out design/rectifier_core.spice,$(wildcard design/*.spice)) \
+	benches/stage_count_cosim.spice $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+probes: build/extracted/rectifier_core.spice
+	@set -e; for deck in $(STRESS_DECKS); do \
+		$(PYTHON) benches/gen_stress.py --deck $$deck $(PROBE_NETLISTS) build/extracted/rectifier_core.spice; done
 	$(PYTHON) benches/gen_stress.py --deck benches/switch_stress.sp --top rectifier_core --instance xcore \
-		--nodes "$(CORE_NODES)"
+		--nodes "$(CORE_NODES)" $(wildcard design/*.spice)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -40,7 +50,7 @@ sim: rtl probes
 signoff: rtl
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
-test: rtl probes unit signoff
+test: rtl layout probes unit signoff
 
 # block runs recorded in the design review
 RECORDED := signoff sim benches/recorded.toml
@@ -83,13 +93,16 @@ loss-budget: rtl
 # each block's shortest bench at the crossings of the specification's ranges
 CROSS := signoff sim benches/crossings.toml
 CROSS_CORNERS := fast_hot_low,slow_cold_bcs,fast_hot_wcs
-crossings: rtl
+CORE_CROSS := signoff sim benches/core_crossings.toml
+crossings: rtl layout
 	$(CROSS) startup --corner $(CROSS_CORNERS)
 	$(CROSS) comparator --corner $(CROSS_CORNERS)
 	$(CROSS) divider_step --corner $(CROSS_CORNERS)
 	$(CROSS) bypass_drop --corner $(CROSS_CORNERS)
 	$(CROSS) switch_release --corner $(CROSS_CORNERS)
 	$(CROSS) cosim_check --corner $(CROSS_CORNERS)
+	$(CORE_CROSS) core --corner slow_cold_bcs,fast_hot_wcs --at count=3 --at pin_dbm=-8,-3
+	$(CORE_CROSS) core --corner slow_cold_bcs,fast_hot_wcs --at count=2 --at pin_dbm=-13
 
 clean:
 	rm -rf build

@@ -3,8 +3,8 @@ core: rectifier core alone at a held stage count
 .include $ROOT/benches/clock.spice
 
 .param pin_dbm=-8 count=3
-* 32% into 100 kohm
-.param guess={sqrt(0.32 * 1e-3 * pow(10, pin_dbm / 10) * 100e3)}
+* 32% into 100 kohm, held under the shunt level at count 3
+.param guess={min(sqrt(0.32 * 1e-3 * pow(10, pin_dbm / 10) * 100e3), 3.25)}
 
 venvelope envelope 0 {side_amplitude(pin_dbm)}
 vddl vdd 0 {vdd}
@@ -48,7 +48,7 @@ rload vout 0 100k
 .control
 set num_threads=1
 save v(vout) v(n1) v(n2)
-tran 10n 6u 3u 40p
+tran 10n 4u 2u 40p
 wrdata output.txt v(vout)
 .endc
 .end

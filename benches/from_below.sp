@@ -16,9 +16,6 @@ vdd vdd 0 pwl(0 0 0.5u {vdd})
 
 * storage precharged near the -18 dbm level of count 1, all of it on stage 1
 .ic v(vout)=0.55 v(xh.n2)=0.55 v(xh.n1)=0.55
-.ic v(xh.xcore.xcs1_1.1)=0.55 v(xh.xcore.xcs1_2.1)=0.55 v(xh.xcore.xcs1_3.1)=0.55
-+ v(xh.xcore.xcs1_4.1)=0.55 v(xh.xcore.xcs1_5.1)=0.55 v(xh.xcore.xcs2_1.1)=0.55
-+ v(xh.xcore.xcs2_2.1)=0.55 v(xh.xcore.xcs3_1.1)=0.55 v(xh.xcore.xcs3_2.1)=0.55
 
 .control
 set num_threads=1

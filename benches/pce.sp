@@ -10,19 +10,14 @@ venvelope envelope 0 {side_amplitude(pin_dbm)}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 
 * storage precharged near the expected level, split as the settled count 3 splits it
-* the storage capacitors' inner plates too, or the precharge is lost at t=0
 .param guess={output_guess(pin_dbm)}
 .ic v(vout)={guess} v(xh.n2)={0.68 * guess} v(xh.n1)={0.36 * guess}
-.ic v(xh.xcore.xcs3_1.1)={guess} v(xh.xcore.xcs3_2.1)={guess} v(xh.xcore.xcs2_1.1)={0.68 * guess}
-+ v(xh.xcore.xcs2_2.1)={0.68 * guess} v(xh.xcore.xcs1_1.1)={0.36 * guess}
-+ v(xh.xcore.xcs1_2.1)={0.36 * guess} v(xh.xcore.xcs1_3.1)={0.36 * guess}
-+ v(xh.xcore.xcs1_4.1)={0.36 * guess} v(xh.xcore.xcs1_5.1)={0.36 * guess}
 
 .control
 set num_threads=1
 save v(vout) v(xh.sel_up1) v(xh.sel_up3)
 * the record holds one output time constant and the microsecond of averages
-tran 10n 10u 7u 40p
+tran 10n 5u 3u 40p
 wrdata output.txt v(vout)
 let last = length(v(vout)) - 1
 let count = 1 + (v(xh.sel_up1)[last] lt 0.5) + (v(xh.sel_up3)[last] gt 0.5)

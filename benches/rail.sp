@@ -7,16 +7,13 @@ venvelope envelope 0 {side_amplitude(-8)}
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 
 .ic v(vout)=2.3 v(xh.n2)=1.56 v(xh.n1)=0.83
-.ic v(xh.xcore.xcs3_1.1)=2.3 v(xh.xcore.xcs3_2.1)=2.3 v(xh.xcore.xcs2_1.1)=1.56
-+ v(xh.xcore.xcs2_2.1)=1.56 v(xh.xcore.xcs1_1.1)=0.83 v(xh.xcore.xcs1_2.1)=0.83
-+ v(xh.xcore.xcs1_3.1)=0.83 v(xh.xcore.xcs1_4.1)=0.83 v(xh.xcore.xcs1_5.1)=0.83
 
 .control
 set num_threads=1
 save i(vdd) v(xh.sel_up1) v(xh.sel_up3)
 
 * average over the last eight clock cycles, after the reset has been released
-tran 1n 8u 6u 40p
+tran 1n 5u 3u 40p
 let charge = integ(-i(vdd))
 let last = length(charge) - 1
 let idd = charge[last] / (time[last] - time[0])

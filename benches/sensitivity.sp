@@ -11,7 +11,7 @@ vdd vdd 0 pwl(0 0 0.5u {vdd})
 set num_threads=1
 save v(vout) v(xh.sel_up1) v(xh.sel_up3)
 * the record holds one count-2 output time constant and the microsecond of averages
-tran 10n 14u 10u 40p
+tran 10n 10u 7u 40p
 wrdata output.txt v(vout)
 let last = length(v(vout)) - 1
 let count = 1 + (v(xh.sel_up1)[last] lt 0.5) + (v(xh.sel_up3)[last] gt 0.5)

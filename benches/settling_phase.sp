@@ -21,9 +21,6 @@ vdd vdd 0 pwl(0 0 0.5u {vdd})
 * storage precharged near the -8 dbm level of count 3, the count out of reset, so the first step
 * can come as soon as the controller runs
 .ic v(vout)=2.4 v(xh.n2)=1.63 v(xh.n1)=0.86
-.ic v(xh.xcore.xcs3_1.1)=2.4 v(xh.xcore.xcs3_2.1)=2.4 v(xh.xcore.xcs2_1.1)=1.63
-+ v(xh.xcore.xcs2_2.1)=1.63 v(xh.xcore.xcs1_1.1)=0.86 v(xh.xcore.xcs1_2.1)=0.86
-+ v(xh.xcore.xcs1_3.1)=0.86 v(xh.xcore.xcs1_4.1)=0.86 v(xh.xcore.xcs1_5.1)=0.86
 
 .control
 set num_threads=1

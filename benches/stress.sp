@@ -1,7 +1,7 @@
 stress: device voltages over input steps of -20, -3, -20 and -8 dbm, then -3 dbm with the clock stopped
 .include $ROOT/benches/fixture.spice
 
-.param t_high=9u t_back=15u t_mid=20u t_stop=26u t_last=26.5u t_edge=1n
+.param t_high=8u t_back=13u t_mid=17u t_stop=22u t_last=22.5u t_edge=1n
 
 * input steps: -20 to -3 dbm at count 1, back to -20, to -8, and -3 dbm once the clock has stopped
 venvelope envelope_steps 0 pwl(0 {side_amplitude(-20)} {t_high} {side_amplitude(-20)}
@@ -20,9 +20,6 @@ vclock clock 0 pulse(0 {vdd} 125n 2n 2n 123n 250n {floor(t_stop / 250n + 0.5)})
 rclock clock clk 1k
 
 .ic v(vout)=0.45 v(xh.n2)=0.45 v(xh.n1)=0.45
-.ic v(xh.xcore.xcs1_1.1)=0.45 v(xh.xcore.xcs1_2.1)=0.45 v(xh.xcore.xcs1_3.1)=0.45
-+ v(xh.xcore.xcs1_4.1)=0.45 v(xh.xcore.xcs1_5.1)=0.45 v(xh.xcore.xcs2_1.1)=0.45
-+ v(xh.xcore.xcs2_2.1)=0.45 v(xh.xcore.xcs3_1.1)=0.45 v(xh.xcore.xcs3_2.1)=0.45
 
 .control
 set num_threads=1
@@ -38,7 +35,7 @@ set forward_time = none
 
 * the whole sequence in one transient, because d_cosim runs once a session;
 * the first microsecond leaves the precharge out
-tran 10n 29.5u 1u 40p
+tran 10n 25u 1u 40p
 .endc
 
 * probes written by make probes

@@ -1,11 +1,12 @@
 .subckt rectifier_core rfp rfn vout n1 n2 shunt hold on2_a on2_b by2_a by2_b on3_a on3_b by3_a by3_b vss
 
 * match trim
-* 0.15 pF in all: with the large-signal input capacitance of the core (0.05 to 0.09 pF), resonates the
-* 72 nH a side between count 2 at -13 dBm and count 3 at -3 dBm. The halves take opposite plate order
-* so that rfp and rfn see the same bottom-plate parasitic.
-XCtrim_a rfp rfn cap_cmim w=7.07u l=7.07u
-XCtrim_b rfn rfp cap_cmim w=7.07u l=7.07u
+* 0.12 pF in all: with the core's large-signal input capacitance and about 39 fF of drawn wiring on
+* each rf node, resonates the 72 nH a side between count 2 at -13 dBm and count 3 at -3 dBm. Chosen
+* on the extraction for a point of margin at -3 dBm and 5% at -13 dBm at fast_hot. The halves take
+* opposite plate order so that rfp and rfn see the same bottom-plate parasitic.
+XCtrim_a rfp rfn cap_cmim w=6.4u l=6.4u
+XCtrim_b rfn rfp cap_cmim w=6.4u l=6.4u
 
 * stage 1
 Xone rfp rfn xa1 xb1 n1 shunt hold vss stage_one

@@ -1,13 +1,13 @@
 .subckt switch_driver_pmos phase_a phase_b source gate vss
 
 * flying capacitors
-* 10 fF: as in switch_driver, for the same two 4 um gates
-XC1 phase_a pump1 cap_cmim w=2.6u l=2.6u
-* 10 fF: as XC1
-XC2 phase_b pump2 cap_cmim w=2.6u l=2.6u
+* 25 fF: as in switch_driver, for the same two 4 um gates
+XC1 phase_a pump1 cap_cmim w=4.1u l=4.1u
+* 25 fF: as XC1
+XC2 phase_b pump2 cap_cmim w=4.1u l=4.1u
 
 * clamp pair on the source node
-* 0.15 um by 1 um: restores a 10 fF plate within a half cycle but slowly, to leave the release pair time
+* 0.15 um by 1 um: restores a 25 fF plate within a half cycle but slowly, to leave the release pair time
 XMc1 pump1 pump2 source source sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 0.15 um by 1 um: mirror of XMc1
 XMc2 pump2 pump1 source source sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -22,7 +22,7 @@ XMr1 pump1 pump2 gate vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 * Once the gate is released an idle pump latched with one plate at the source and the other on no
 * path, which left a fast output rise 3.6 V across the clamps. Gated by the released gate, this ties
 * the plates together; while pumping the gate lies a rail under the plates and it stays off.
-* 0.3 um: equalises two 10 fF plates within a cycle under the substrate's body bias
+* 0.3 um: equalises two 25 fF plates within a cycle under the substrate's body bias
 XMe pump1 gate pump2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * release pair

@@ -605,3 +605,77 @@ With the bridge edges mended the bench gives 1.545 V at typical and 1.690 V at s
 
 At fast_hot the rail is 1.32 V, the stress limit itself, so any edge on a rail-domain node that overshoots the rail by a few millivolts puts a device over the limit. Kit inverters driven by cell-like edges still overshoot by 10 to 30 mV there. The stress row at fast_hot therefore needs the rail-domain devices kept clear of full-rail edges, which the present logic interface does not do.
 
+
+Storage sized from its job
+--------------------------
+
+The first storage was one 100 pF capacitor under stage 1 and one 35 pF capacitor on each upper stage, 113,382 um2 of MIM in three devices of up to 66,564 um2 against the kit's 5,625 um2 a device (MIM.g). Every microsecond of output time constant was paid in every whole-circuit bench. The storage is now built of 68 um by 68 um units (6.9 pF, 4,624 um2), each its own instance: five under stage 1 (34.7 pF) and two on each upper stage (13.9 pF). Stage 1's storage sets the overshoot at count 1 when the input steps from -20 to -3 dBm, where about 0.3 mA enters stage 1 and the hold shunt takes about 50 ns to engage, so 34.7 pF leaves 0.43 V above U1. The upper units carry the load current between RF peaks and the pump charge of the drivers (a 10 fF flying capacitor moves about 12 fC an edge, under 1 mV on 13.9 pF). The time constants of the output fall by the same factor as the storage in series: 5.8 pF at count 3 (was 14.9 pF), 9.9 pF at count 2 (was 25.9 pF) and 34.7 pF at count 1 (was 100 pF). The ``pce`` deck at typical and -3 dBm settled within 2 us of its precharge (schematic, 20.83% against 20.91% with the old storage).
+
+.. list-table:: MIM area of each block
+   :header-rows: 1
+
+   * - Block
+     - Before
+     - Now
+   * - storage in rectifier_core
+     - 113,382 um2 (3 devices)
+     - 41,616 um2 (9 units)
+   * - match trim
+     - 100 um2 (1 device)
+     - 100 um2 (2 halves)
+   * - stage_one coupling
+     - 512 um2
+     - 512 um2
+   * - stage_switches, two instances (coupling and flying capacitors)
+     - 1,105 um2
+     - 1,105 um2
+   * - sense_divider compensation
+     - 34,130 um2 (5 devices, the largest 17,867 um2)
+     - unchanged, not drawn yet
+   * - comparator_bias
+     - 36 um2
+     - 36 um2
+   * - whole IP
+     - 149,265 um2
+     - 77,499 um2
+
+The divider's compensation capacitors are still single devices over the kit's limit. They are split into units when the divider is drawn.
+
+Clamp that let go too late
+--------------------------
+
+With ss devices at 1.08 V and -40 C and bcs capacitors, -3 dBm brought the output to U3, and the shunts dumped it from 3.40 to 2.56 V every 1.3 us, so PCE fell to 19.6%. Each shunt was a 2.5 um NMOS whose gate was lifted by a mirror and pulled down by a 2 MOhm rhigh, so it sank about 0.5 mA a stage and let go only after about 100 ns. The storage at count 3 then lost charge at about 33 V/us for as long as the comparator and the gate took to release.
+
+The shunts now take a set current. In each upper stage the sink current from the control rail is mirrored by a 10:1 PMOS pair from top into the shunt, so the shunt stops as soon as the sink does. Two sinks feed the mirror: a weak one (0.15 um by 10 um, about 1.5 uA) on the up comparator's output, which gives about 15 uA of shunt, and a hold sink (1.2 um by 3 um, about 40 uA, so 0.4 mA of shunt) on a new signal, hold. Stage 1 has the same pair as two NMOS from n1 to ground. The hold signal is the up comparator's output gated off at count 3 by one kit cell (sg13g2_nor2b_1 on the count-3 select), so counts 1 and 2 still hold their up threshold with the full current while the loop adds a stage, and count 3 regulates with 15 uA, a few times the surplus that -3 dBm leaves over at U3. The 2 MOhm pull-down and the second mirror device went with the old shunt.
+
+At the same crossing the output now swings between 3.20 and 3.41 V with a period of about 0.79 us (comparator on at 3.41 V, off at 3.20 V, about 89 mV of hysteresis at the output plus the comparator's delay on a slow ramp), and PCE over the last microsecond is 21.85% (``pce`` deck, 10 us record, schematic, crossing of ss devices with bcs capacitors). The mean of each microsecond moves between 3.31 and 3.35 V because the cycle does not divide a microsecond, so the record does not pass the 0.2% drift test. No locked corner reaches U3 at -3 dBm on the schematic (typical 3.23 V, settled).
+
+Via stacks under the minimum area
+---------------------------------
+
+A one-by-one via stack from the kit's via_stack PCell leaves its middle metals smaller than their minimum area, so a Metal1 to Metal3 stack failed M2.d and a Metal3 to Metal5 stack M4.d. The switch layout pads the middle metals of its single stacks, and the core's own wiring uses two-by-two stacks.
+
+N-well taps and the buried layer
+--------------------------------
+
+An ntap1 inside an n-well of 3 um or more each way failed NBL.a, because the deck derives a buried layer 1 um inside such a well and the tap's own buried layer reached beyond it. The n-wells of the stage switches now extend 1.3 um past every tap.
+
+Bent rhigh length
+-----------------
+
+The LVS match counts each bend of an rhigh as 1.18 um of length, while the PCell's model adds about 0.68 um. No stripe length satisfies both for the 680 um keepers of the shunt level shifter, so 19 bends of 33.12 um stripes were chosen: the match sees 684.8 um (0.7% over) and the simulation 675.3 um (0.7% under).
+
+Top plate of a large MIM unit
+-----------------------------
+
+The cmim PCell draws TopMetal1 0.385 um inside the MIM for a 7 um unit but 0.02 um outside it for a 68 um unit. A TopMetal1 tab that stopped at the MIM edge therefore left the top plate of the trim open (MIM.e, TM1.b). The tabs now reach 1 um into the plate.
+
+Wire estimates in the core
+--------------------------
+
+The core's schematic carried capacitors to ground as wire estimates, and the LVS match refuses ideal elements that cannot be drawn. They were removed from ``rectifier_core``. The harvester now simulates the core from its extraction, and the levels above keep their estimates until they are drawn.
+
+Pumps starved by their plate wiring
+-----------------------------------
+
+The first extraction of the drawn core lost 8 points of PCE at -8 dBm against the schematic at typical (28.8% against 37.1%, ``core`` bench, 0.15 pF trim). A trim sweep on the extraction recovered only part of it (best 31.1% at -8 dBm with 0.127 pF, 1.10 V at -13 dBm, so no trim served both levels). The cause was in the switch drivers. Their 10 fF flying capacitors drive plate nodes that carry 17 to 19 fF of wiring in the drawn stage switches, 6.9 fF of it between the on and bypass plates, so each pump delivered well under half of the charge that the schematic assumed and the assists of the upper stages had less gate drive. With the flying capacitors at 25 fF in the same extraction the core gives 36.2% at -8 dBm, 1.324 V at -13 dBm and 20.4% at -3 dBm (``core`` at typical, 0.139 pF trim, capacitors enlarged in the extracted netlist). The flying capacitors are now 25 fF, and the plate wiring is being shortened.

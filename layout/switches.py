@@ -4,6 +4,10 @@
 # rfn to xb see the same wire and the isolation switches see the same gate lines. The drivers' clamp
 # pairs sit side by side in one orientation. Devices stand in rows: sources and drains rise on Metal1
 # to Metal2 tracks above a row, gates drop to tracks below it, and Metal3 risers join the tracks.
+# Every track and riser on a flying plate loads the 25 fF pump, so the drivers are laid out around
+# them: the pumped nets get short tracks at twice the usual pitch, the assist and bypass drivers face
+# each other so that each plate meets the other's release across a short jumper, and the gates rise
+# straight to the switches they drive.
 import sys
 from pathlib import Path
 
@@ -15,6 +19,8 @@ PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosH
 TRACK_PITCH = 0.45
 PIN = 1.0
 GATE_DROP = 0.42
+CAP_GAP = 2.4
+DRIVER_PITCH = 0.9
 
 
 def via(cell, x, y, bottom, top):
@@ -121,10 +127,11 @@ def tap(cell, kind, x, y):
 class Channel:
     """Horizontal Metal2 tracks beside a device row, reached by Metal1 stubs."""
 
-    def __init__(self, cell, edge, direction):
+    def __init__(self, cell, edge, direction, pitch=None):
         self.cell = cell
         self.edge = edge
         self.direction = direction
+        self.pitch = pitch or TRACK_PITCH
         self.stubs = []
         self.risers = []
         self.tracks = {}
@@ -135,7 +142,7 @@ class Channel:
     def riser(self, net, x):
         self.risers.append((net, x))
 
-    def build(self, gap=0.7, order=None):
+    def build(self, gap=0.7, order=None, rank=None):
         spans = {}
         for net, x, _ in self.stubs:
             spans.setdefault(net, []).append(x)
@@ -149,18 +156,23 @@ class Channel:
                 low, high = middle - 0.4, middle + 0.4
             intervals.append((low, high, net))
         ends = []
-        for low, high, net in sorted(intervals):
+        if rank is None:
+            intervals.sort()
+        else:
+            intervals.sort(key=lambda item: (rank.index(item[2]) if item[2] in rank else len(rank),
+                                             item[1] - item[0], item[0]))
+        for low, high, net in intervals:
             if order is not None:
                 index = order[net]
             else:
-                for index, end in enumerate(ends):
-                    if end + gap <= low:
-                        ends[index] = high
+                for index, taken in enumerate(ends):
+                    if all(end + gap <= low or high + gap <= start for start, end in taken):
+                        taken.append((low, high))
                         break
                 else:
                     index = len(ends)
-                    ends.append(high)
-            y = self.edge + self.direction * index * TRACK_PITCH
+                    ends.append([(low, high)])
+            y = self.edge + self.direction * index * self.pitch
             self.tracks[net] = y
             kit.rect(self.cell, "Metal2", low, y - 0.1, high, y + 0.1)
         for net, x, y in self.stubs:
@@ -222,7 +234,8 @@ def select_p(cell, boxes):
 def draw_row(cell, devices, plan, x=0.0, y=0.0):
     """Places a row left to right from a plan of (kind, name or net, gap) and collects its stubs.
 
-    kind is "mos" (a schematic device), "ptap" or "ntap" (with the net it ties). Returns the devices,
+    kind is "mos" (a schematic device), "turned" (one mirrored left to right, drain on the right),
+    "ptap" or "ntap" (with the net it ties). Returns the devices,
     the upward stubs (net, x, y) of sources, drains and taps, the downward stubs of the gates, and
     the active boxes of each tap.
     """
@@ -232,8 +245,12 @@ def draw_row(cell, devices, plan, x=0.0, y=0.0):
     taps = {}
     for kind, what, gap in plan:
         x += gap
-        if kind == "mos":
-            device = place_mos(cell, devices, what, x, y)
+        if kind in ("mos", "turned"):
+            if kind == "turned":
+                width = item_width(cell.layout(), devices, "mos", what)
+                device = place_mos(cell, devices, what, x + width, y, mirror=True)
+            else:
+                device = place_mos(cell, devices, what, x, y)
             placed[what] = device
             for net, box in device.terminals():
                 up.append((net, box.center().x, box.top - 0.05))
@@ -249,10 +266,11 @@ def draw_row(cell, devices, plan, x=0.0, y=0.0):
     return placed, up, down, taps
 
 
-def route_row(cell, up, down, risers, top, bottom):
-    """Builds the channels above top and below bottom; returns (upper, lower) channels."""
-    upper = Channel(cell, top + 0.55, 1)
-    lower = Channel(cell, bottom - 0.55, -1)
+def route_row(cell, up, down, risers, top, bottom, short_first=False):
+    """Builds the channels above top and below bottom, with short_first the shortest tracks nearest
+    the row; returns (upper, lower) channels."""
+    upper = Channel(cell, top + 0.55, 1, DRIVER_PITCH)
+    lower = Channel(cell, bottom - 0.55, -1, DRIVER_PITCH)
     for channel, stubs in ((upper, up), (lower, down)):
         nets = set()
         for net, x, y in stubs:
@@ -261,19 +279,36 @@ def route_row(cell, up, down, risers, top, bottom):
         for net in nets:
             if net in risers:
                 channel.riser(net, risers[net])
-        channel.build()
+        channel.build(rank=[] if short_first else None)
     return upper, lower
 
 
-def draw_driver(layout, name, plan, wells, risers, caps, bottom_nets):
+def draw_driver(layout, name, plan, wells, order, caps, bottom_nets, short_first=False):
     """Common frame of both drivers: one routed row, two flying capacitors above it and edge pins.
 
     caps lists (device, riser net) left to right; wells lists groups of transistors sharing an n-well
-    together with the net of its tap.
+    together with the net of its tap. order holds the riser nets left to right in two groups, the
+    second against the cell's right side, which faces the neighbouring driver in stage_switches. A
+    capacitor whose net is in neither group reaches at least a pin pitch past the left group, so that
+    its riser clears the pins.
     """
     devices = kit.schematic(name)
     cell = layout.create_cell(name)
     placed, up, down, taps = draw_row(cell, devices, plan)
+
+    # capacitor columns and risers
+    stubs = {}
+    for net, x, _ in up + down:
+        stubs.setdefault(net, []).append(x)
+    spans = {}
+    x = 0.5
+    for device, net in caps:
+        size = kit.size_um(devices[device][2], "w")
+        if net not in order[0] + order[1]:
+            x = max(x, 0.4 + len(order[0]) * (PIN + 0.3) + 0.5 - size)
+        spans[net] = (x, x + size)
+        x += size + CAP_GAP
+    risers = riser_columns(*order, spans, stubs)
 
     # n-wells
     for group, net in wells:
@@ -284,7 +319,7 @@ def draw_driver(layout, name, plan, wells, risers, caps, bottom_nets):
     # channels
     row_top = max(box.top for box in [device.box for device in placed.values()] + sum(taps.values(), []))
     gate_low = min(y for _, _, y in down)
-    upper, lower = route_row(cell, up, down, risers, row_top, gate_low - 0.15)
+    upper, lower = route_row(cell, up, down, risers, row_top, gate_low - 0.15, short_first)
     reach = {net: [] for net in risers}
     for channel in (upper, lower):
         for net, y in channel.tracks.items():
@@ -294,13 +329,11 @@ def draw_driver(layout, name, plan, wells, risers, caps, bottom_nets):
     # flying capacitors
     ports = {}
     mim_bottom = upper.far_edge() + 1.45
-    x = 0.5
     tops = []
     for device, net in caps:
-        mim = place_cap(cell, devices, device, x, mim_bottom)
+        mim = place_cap(cell, devices, device, spans[net][0], mim_bottom)
         reach[net].append(bottom_plate_via(cell, mim, "bottom", risers[net])[1])
         tops.append((devices[device][0][0], top_plate_via(cell, mim, "top")))
-        x = mim.right + 1.7
     for net, (pad_x, pad_y) in tops:
         ports[net] = edge_pin(cell, net, pad_x, pad_y + 0.82, "top")
 
@@ -315,16 +348,44 @@ def draw_driver(layout, name, plan, wells, risers, caps, bottom_nets):
     return cell, ports
 
 
+def riser_columns(left, right, spans, stubs):
+    """Metal3 columns: the pin nets of the left group at the pin pitch from the cell's left side, those
+    of the right group at the same pitch ending over the last of their stubs, or under the second
+    capacitor's edge if that comes first. A capacitor net outside both groups has no pin and stands
+    under its capacitor as near to its stubs as it can."""
+    pitch = PIN + 0.3
+    columns = {}
+    x = 0.4
+    for net in left:
+        if net in spans:
+            x = max(x, spans[net][0] + 0.5)
+        columns[net] = x
+        x += pitch
+    end = min(max(span[1] for span in spans.values()) - 0.5, max(max(stubs[net]) for net in right) + 0.4)
+    for index, net in enumerate(right):
+        columns[net] = end - (len(right) - 1 - index) * pitch
+    for net, (low, high) in spans.items():
+        if net not in columns:
+            columns[net] = min(max(min(stubs[net]), low + 0.5), high - 0.5)
+    positions = sorted(columns.values())
+    if any(second - first < 0.7 for first, second in zip(positions, positions[1:])):
+        raise ValueError(f"driver risers too close: {columns}")
+    for net, (low, high) in spans.items():
+        if not low + 0.5 <= columns[net] <= high - 0.5:
+            raise ValueError(f"no room for {net} under its capacitor")
+    return columns
+
+
 def draw_switch_driver(layout):
     plan = [("ptap", "vss", 0.0),
-            ("mos", "XMc1", 0.5), ("mos", "XMc2", 0.6),  # clamp pair
-            ("mos", "XMk", 0.6), ("mos", "XMl", 0.6),  # plate keeper, release
-            ("mos", "XMr1", 0.95), ("ntap", "gate", 0.5)]  # rectifier
+            ("turned", "XMl", 0.5), ("ntap", "gate", 0.95), ("turned", "XMr1", 0.5),  # release, rectifier
+            ("mos", "XMc1", 0.95), ("turned", "XMc2", 0.6),  # clamp pair
+            ("mos", "XMk", 0.6)]  # plate keeper
     wells = [(["XMr1"], "gate")]
-    risers = {"vss": 0.4, "pump1": 1.7, "source": 3.0, "release": 4.3, "plate": 5.6, "gate": 6.9}
+    order = (["vss", "source", "gate"], ["release", "plate"])
     caps = [("XC1", "pump1"), ("XC2", "plate")]
-    return draw_driver(layout, "switch_driver", plan, wells, risers, caps,
-                       ["vss", "source", "release", "plate", "gate"])
+    return draw_driver(layout, "switch_driver", plan, wells, order, caps,
+                       ["vss", "source", "release", "plate", "gate"], short_first=True)
 
 
 def draw_switch_driver_pmos(layout):
@@ -334,9 +395,9 @@ def draw_switch_driver_pmos(layout):
             ("mos", "XMs1", 0.6), ("mos", "XMs2", 0.6),  # release pair
             ("ntap", "source", 0.5)]
     wells = [(["XMc1", "XMc2", "XMs1", "XMs2"], "source")]
-    risers = {"vss": 0.4, "pump1": 1.7, "source": 3.0, "gate": 4.3, "pump2": 5.6}
+    order = (["vss", "pump1", "source"], ["pump2", "gate"])
     caps = [("XC1", "pump1"), ("XC2", "pump2")]
-    return draw_driver(layout, "switch_driver_pmos", plan, wells, risers, caps, ["vss", "source", "gate"])
+    return draw_driver(layout, "switch_driver_pmos", plan, wells, order, caps, ["vss", "source", "gate"])
 
 
 def item_width(layout, devices, kind, what):
@@ -406,6 +467,14 @@ def place_resistor(cell, devices, name, x, y):
 
 RESISTOR_BENDS = 19
 
+# driver row: the assist and bypass pair meet right of the axis, so the assist gate rises under the
+# isolation switches; tracks beside and under the switches are listed nearest the switches first
+JUNCTION = 4.0
+PAIR_GAP = 2.0
+JUMPER_SPACING = 3
+MIDDLE_ORDER = ["top", "bot", "gate_n", "vss", "gate_p"]
+LOWER_ORDER = ["bypass_gate", "vss", "bot", "top", "gate_n", "gate_p"]
+
 
 def draw_stage_switches(layout):
     devices = kit.schematic("stage_switches")
@@ -418,7 +487,7 @@ def draw_stage_switches(layout):
             1: [("mos", "XMqb", 0.5, ""), ("mos", "XMpb", 0.6, ""), ("mos", "XMnb", 0.95, ""),
                 ("mos", "XMib", 0.6, ""), ("ptap", "vss", 0.5, "down")]}
     upper = Channel(cell, 0, 1)
-    middle = Channel(cell, 0, -1)
+    middle = Channel(cell, 0, -1, DRIVER_PITCH)
     boxes = []
     for sign in (-1, 1):
         placed, up, down, taps = draw_half(cell, devices, half[sign], sign, 0.5, 0.0)
@@ -464,51 +533,77 @@ def draw_stage_switches(layout):
 
     # bypass and keeper under the axis, their drains and sources between the gate stubs above
     tallest = max(kit.size_um(devices[name][2], "w") for name in ("XMbp", "XMkp"))
-    row_b = middle.edge - 4 * TRACK_PITCH - 0.55 - tallest
+    row_b = middle.edge - (len(MIDDLE_ORDER) - 1) * middle.pitch - 0.55 - tallest
     bypass = place_mos(cell, devices, "XMbp", -2.51, row_b)
     keeper = place_mos(cell, devices, "XMkp", 3.115, row_b)
     bypass_tap = tap(cell, "ptap1", -1.09, row_b)
-    lower = Channel(cell, row_b - 0.18 - GATE_DROP - 0.55, -1)
+    lower = Channel(cell, row_b - 0.18 - GATE_DROP - 0.55, -1, DRIVER_PITCH)
     for device in (bypass, keeper):
         for net, box in device.terminals():
             middle.stub(net, box.center().x, box.top - 0.05)
         lower.stub(device.nodes[1], *gate_contact(cell, device))
     middle.stub("vss", bypass_tap.center().x, bypass_tap.top - 0.05)
 
-    # drivers, turned over so that their phase pins face down
+    # drivers, turned over so that their phase pins face down, the bypass driver also mirrored to face
+    # the assist driver
     driver, driver_ports = draw_switch_driver(layout)
     driver_p, driver_p_ports = draw_switch_driver_pmos(layout)
-    instances = [("Xassist_n", driver, driver_ports, -24.0),
-                 ("Xassist_p", driver_p, driver_p_ports, -11.0),
-                 ("Xbypass", driver, driver_ports, 6.0)]
-    descend = {"top": 0.65, "bot": -0.65, "gate_n": -2.0, "gate_p": 2.0, "vss": -3.3}
-    through = {"vss": -12.0, "bot": 3.3, "top": 4.6}
+    frame = driver.dbbox()
+    frame_p = driver_p.dbbox()
+    pair_left = JUNCTION - PAIR_GAP / 2
+    pair_right = JUNCTION + PAIR_GAP / 2
+    assist_p_right = pair_left - frame.width() - PAIR_GAP
+    instances = [("Xassist_p", driver_p, driver_p_ports, assist_p_right - frame_p.right, False),
+                 ("Xassist_n", driver, driver_ports, pair_left - frame.right, False),
+                 ("Xbypass", driver, driver_ports, pair_right + frame.right, True)]
+    outside = pair_right + frame.width() + 1.0
+    through = {"top": assist_p_right + PAIR_GAP / 2, "bot": outside, "vss": outside + PIN + 0.3}
+    pins = {}
+    for name, child, child_ports, x, turned in instances:
+        transform = pya.DCplxTrans(1.0, 180 if turned else 0, not turned, x, 0)
+        for port, net in zip(devices_order(child.name), devices[name][0]):
+            pins.setdefault(name, {})[port] = (net, transform * child_ports[port])
+
+    # the assist gate straight up to the middle channel, the other nets through the lower one
+    descend = {"top": 0.65, "bot": -0.65, "vss": -3.3,
+               "gate_n": pins["Xassist_n"]["gate"][1].center().x, "gate_p": 2.0}
+    plates = {net for name in pins for port, (net, _) in pins[name].items() if port in ("plate", "release")}
     lower_nets = {"bypass_gate"} | set(descend) | set(through)
-    for name, _, _, _ in instances:
-        lower_nets |= set(devices[name][0][2:])
-    driver_top = lower.edge - (len(lower_nets) - 1) * TRACK_PITCH - 0.7
+    for name in pins:
+        lower_nets |= {net for port, (net, _) in pins[name].items() if not port.startswith("phase")}
+    lower_nets -= plates
+    lower_order = [net for net in LOWER_ORDER if net in lower_nets] + sorted(lower_nets - set(LOWER_ORDER))
+    jumper_band = JUMPER_SPACING * TRACK_PITCH + 0.55
+    driver_top = lower.edge - (len(lower_order) - 1) * lower.pitch - 0.7 - jumper_band
     driver_pins = {}
-    for name, child, child_ports, x in instances:
-        nodes = devices[name][0]
-        order = devices_order(child.name)
+    for name, child, child_ports, x, turned in instances:
         y = driver_top + min(box.bottom for box in child_ports.values())
-        kit.place(cell, child, x, y, 0, True)
-        for port, net in zip(order, nodes):
-            box = child_ports[port]
-            driver_pins.setdefault(port in ("phase_a", "phase_b"), []).append(
-                (net, box.center().x + x, y - box.center().y))
+        kit.place(cell, child, x, y, 180 if turned else 0, not turned)
+        for port, (net, box) in pins[name].items():
+            kind = "phase" if port.startswith("phase") else "plate" if net in plates else "lower"
+            driver_pins.setdefault(kind, []).append((net, box.center().x, box.center().y + y))
+
+    # plates joined across the pair, one jumper above the other
+    jumpers = Channel(cell, driver_top + 0.55, 1)
+    for net, x, y in driver_pins["plate"]:
+        jumpers.riser(net, x)
+    jumpers.build(order={net: JUMPER_SPACING * index for index, net in enumerate(sorted(plates))})
+    for net, x, y in driver_pins["plate"]:
+        riser(cell, x, y, jumpers.tracks[net])
+
+    # middle and lower channels
     for net, x in descend.items():
         middle.riser(net, x)
         lower.riser(net, x)
-    for net, x, y in driver_pins[False]:
+    for net, x, y in driver_pins["lower"]:
         lower.riser(net, x)
     for net, x in through.items():
         lower.riser(net, x)
-    middle.build(order={"top": 0, "bot": 1, "gate_n": 2, "gate_p": 3, "vss": 4})
-    lower.build()
+    middle.build(order={net: index for index, net in enumerate(MIDDLE_ORDER)})
+    lower.build(order={net: index for index, net in enumerate(lower_order)})
     for net, x in descend.items():
         riser(cell, x, middle.tracks[net], lower.tracks[net])
-    for net, x, y in driver_pins[False]:
+    for net, x, y in driver_pins["lower"]:
         riser(cell, x, y, lower.tracks[net])
     for net in ("bot", "top"):
         x = descend[net]
@@ -516,18 +611,18 @@ def draw_stage_switches(layout):
         riser(cell, x, middle.tracks[net], top_edge - PIN / 2)
 
     # phase lines out to the side edges
-    driver_bottom = driver_top - max(child.dbbox().height() for _, child, _, _ in instances)
+    driver_bottom = driver_top - max(child.dbbox().height() for _, child, _, _, _ in instances)
     phases = Channel(cell, driver_bottom - 0.6, -1)
     left_edge = ports["rfp"].left
     right_edge = ports["rfn"].right
-    for net, x, y in driver_pins[True]:
+    for net, x, y in driver_pins["phase"]:
         phases.riser(net, x)
     for net in ("on_a", "on_b"):
         phases.riser(net, left_edge + PIN / 2)
     for net in ("by_a", "by_b"):
         phases.riser(net, right_edge - PIN / 2)
     phases.build(order={"on_a": 0, "by_a": 0, "on_b": 3, "by_b": 3})
-    for net, x, y in driver_pins[True]:
+    for net, x, y in driver_pins["phase"]:
         riser(cell, x, y, phases.tracks[net])
     for net in ("on_a", "on_b"):
         ports[net] = edge_pin(cell, net, left_edge, phases.tracks[net], "left")
