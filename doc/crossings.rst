@@ -1,7 +1,7 @@
 Crossings of the specified ranges
 =================================
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specified ranges allow beyond the three sign-off corners: fast devices at the low end of the rail, and passives against transistors. The corners are defined in ``benches/crossings.toml`` and the runs are made by ``make crossings``. Slow devices at the low rail and -40 C is the sign-off corner slow_cold and is not repeated. Every figure comes from the schematic.
+Each block's shortest bench was run once, outside CI, at the crossings that the specified ranges allow beyond the three sign-off corners: fast devices at the low end of the rail, and passives against transistors. The corners are defined in ``benches/crossings.toml`` and the runs are made by ``make crossings``. Slow devices at the low rail and -40 C is the sign-off corner slow_cold and is not repeated. The block figures in the first table come from the schematic. The drawn core's figures in the second come from its capacitance extraction.
 
 .. list-table::
    :header-rows: 1
@@ -74,3 +74,34 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
      - works
 
 No block stopped working or missed its aim at these corners, so none of them became a row of the project's configuration. The reset's ready time at slow_cold_bcs (2.92 us) lies between those of typical and slow_cold. The 20 us clock-loss behaviour of the bypass is the same fault that the pending list already holds.
+
+The drawn core
+--------------
+
+The core alone (``core`` bench of ``benches/core_crossings.toml``, count held through kit cells, 72 nH a side of Q 30, 0.12 pF trim) was run on its extraction at the crossings of ss devices with bcs capacitors and of ff devices with wcs capacitors, at the count that each level uses. The locked corners pair ss with wcs and ff with bcs, so these crossings move the resonance of the match the other way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level and count
+     - Figure
+     - slow_cold_bcs
+     - fast_hot_wcs
+     - Limit
+   * - -13 dBm, count 2
+     - output
+     - 0.875 V (15.3%)
+     - 1.246 V (31.0%)
+     - 1.0 V
+   * - -8 dBm, count 3
+     - PCE
+     - 34.5% (2.34 V)
+     - 34.6% (2.34 V)
+     - 25%
+   * - -3 dBm, count 3
+     - PCE
+     - 24.4% (3.50 V, above U3)
+     - 19.2% (3.10 V)
+     - 20%
+
+Two figures miss at these crossings: the output at -13 dBm with ss devices and bcs capacitors, and PCE at -3 dBm with ff devices and wcs capacitors. The smaller capacitors raise the resonance and starve count 2, and the larger ones lower it and starve count 3, so one fixed trim cannot serve both. A part of the trim switched with the count (on at counts 1 and 2, off at count 3) would centre each count on its own level. Both misses are listed in the pending list. At -3 dBm with ss devices and bcs capacitors the core alone rises above U3, so in the whole circuit the clamp holds it (``pce`` at that crossing on the schematic, design notes).

@@ -159,6 +159,66 @@ The first cut on transistors was reviewed from its netlists, benches, measuremen
      - The sign-off tool supplies the kit cells that a deck instantiates, so the includes were removed.
      - No bench names a machine path (the before-stop check of the repository). CI on a clean clone of 37e0b33 passed with every bench reading its cells from the sign-off tool.
 
+Review of the corners
+---------------------
+
+The schematic after the corners work was reviewed from its netlists, benches, measurement code, run logs and design notes, with three core runs where a number needed one. Findings 25, 26, 27, 29, 31 and 32 concern the drawn core and its cost, and the core was drawn with their fixes. Findings 24, 26 and 28 are taken up with the model, the per-count tables and the controller's bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and result
+   * - 24
+     - At fast_hot an input rising through -13 dBm from count 1 stays at count 1 with 0.566 V, under U1, so PCE there is 6.4% and a rising input gives a PDR of about 8 dB. The ``sensitivity`` row starts from reset at count 3 and does not see it.
+     - fatal
+     - Thresholds placed from settled per-count tables at every corner, so that each hysteresis window lies where both counts give 20% or more, or both fall short, checked with the input rising and falling.
+     - Not run yet on the drawn core. Taken up with the model and its tables (pending items both-directions and model).
+   * - 25
+     - At -3 dBm with ff devices and wcs capacitors the core gave 17.3%, against 19.9% with bcs capacitors, about 0.1 point per fF of input capacitance, while the drawn wiring adds more than that.
+     - serious
+     - The trim is chosen on the extracted core across the three corners, and the core is run at the crossings of transistors against passives.
+     - ``core`` bench on the extraction at typical, four trims (design notes): the drawn wiring puts about 39 fF on each RF node, and the trim fell from 0.15 to 0.12 pF (two 6.4 um halves). With it the core gives 21.0% at -3 dBm, 36.1% at -8 dBm and 1.090 V at -13 dBm at fast_hot. Crossing runs: see the crossings page.
+   * - 26
+     - The per-count tables behind the thresholds were 3 us records against a count-1 time constant near 10 us, and settled tables at the old storage would cost about 14 CPU hours.
+     - serious
+     - The storage is sized from its job, which cuts every output time constant by about 2.5 times, and each table point will be settled by the criterion of ``measure/settle.py``.
+     - Storage: 34.7, 13.9 and 13.9 pF (was 100, 35 and 35 pF); count-3 records settle within 2 us of their precharge (``pce`` at typical and -3 dBm). Tables not built yet (pending item model).
+   * - 27
+     - The storage and divider capacitors were single MIM devices of up to 66,564 um2 against the kit's 5,625 um2 a device, and the IP held about 150,000 um2 of MIM.
+     - serious
+     - Storage built of 68 um units (4,624 um2), each its own instance, and reduced to what its job needs.
+     - DRC and LVS of the drawn core pass in ``rectifier_core``. The IP's MIM fell from 149,265 to 77,499 um2 (design notes). The divider is not drawn yet and keeps its single devices (pending item divider-mim).
+   * - 28
+     - The controller state ``stage_on = 2'b10`` neither adds nor removes a stage and selects two taps at once.
+     - minor
+     - Every illegal state maps to a legal count.
+     - Not run yet. Taken up with the controller's bench (pending item logic-bench).
+   * - 29
+     - The trim's bottom plate sat on rfn only, a 1 to 2 fF imbalance between the halves of the drive.
+     - minor
+     - Two trim halves with opposite plate order, mirrored about the core's axis.
+     - Drawn so in ``layout/capacitors.py``. The extraction of the trim alone puts 5.24 fF to substrate on each of rfp and rfn.
+   * - 30
+     - The stress probes reported reverse junction bias only, so a forward-biased drain junction of a bypassed stage went unseen.
+     - minor
+     - The probes report the largest forward bias beside the reverse one.
+     - The stress decks now print ``forward_v`` (``benches/gen_stress.py``, with a unit test of the probe direction); figures in the results.
+   * - 31
+     - CI took 67 minutes and about 437 CPU minutes on 8 cores, which on a 2-core machine exceeds CI's limit, and three committed decks of 5,700 lines held generated probes.
+     - serious
+     - Shorter output time constants and benches, and probes written under ``build/`` by make.
+     - The stress probes are generated into ``build/probes`` and the decks shrank to under 60 lines. Bench times and CI cost are on the CPU time page.
+   * - 32
+     - With ss devices at 1.08 V and -40 C and bcs capacitors, -3 dBm brought the output to U3, and the shunts dumped it from 3.40 to 2.56 V every 1.3 us, so PCE fell to 19.6%.
+     - fatal
+     - Set-current shunts mirrored from a weak sink (about 15 uA at count 3) and a hold sink (about 0.4 mA, counts 1 and 2 only), released as soon as the sink stops.
+     - ``pce`` at -3 dBm at that crossing (schematic, 10 us record): the output cycles between 3.20 and 3.41 V every 0.79 us, and PCE averaged over four cycles is 22.07%, settled within 0.02% (19.6% before). Typical is unchanged at 20.83% (3.23 V, under U3).
+
 Expected stage count at each level
 ----------------------------------
 

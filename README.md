@@ -51,9 +51,9 @@ Two commands set everything up and run on a fresh machine of this kind (they nee
 | command | what it does |
 |---|---|
 | `make run` | builds the controller for Icarus and runs the whole-circuit step test at typical (-18, -8 and -18 dBm), printing the final stage count of each dwell, the settling cycles and the output levels |
-| `make test` | what CI runs: builds everything from source, checks that the generated stress probes are current, runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make test` | what CI runs: builds the controller for Icarus and the drawn core's GDS, extracts the core, writes the stress probes, runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
 
-`make sim BENCH=pce CORNER=slow_cold` runs one bench at one corner. `make recorded` runs the block and whole-circuit benches whose results the design review records, and `make crossings` runs each block's shortest bench at the crossings of the specified ranges. Neither is part of CI.
+`make sim BENCH=pce CORNER=slow_cold` runs one bench at one corner. `make layout` draws the rectifier core into `build/gds/`, and `make picture` renders `doc/rectifier_core.png` from it. `make recorded` runs the block and whole-circuit benches whose results the design review records, and `make crossings` runs each block's shortest bench at the crossings of the specified ranges. Neither is part of CI.
 
 ## Sign-off
 
@@ -64,9 +64,10 @@ The project needs the `signoff` tool. It runs every bench at the typical, slow a
 | folder | contents |
 |---|---|
 | `design/` | one hand-written SPICE subcircuit a block, and the levels `rectifier_core` and `harvester` |
+| `layout/` | the KLayout script that draws the rectifier core from the kit's PCells, one module a group of blocks, and the picture script |
 | `rtl/` | the stage-count controller |
 | `benches/` | plain ngspice testbenches, the d_cosim harness of the controller, and the generator of the stress probes |
 | `measure/` | PCE, count, settling, trip-point and rail-current measurements (Python with numpy) |
 | `tests/` | unit tests of the measurements, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the configurations of the harvester (kind models) and of the drawn core (kind analog), and the pending list |
 | `doc/` | design review, design notes and CPU time |
