@@ -47,8 +47,17 @@ run: rtl probes
 sim: rtl probes
 	signoff sim signoff/harvester.toml $(BENCH) --corner $(or $(CORNER),tt)
 
-signoff: rtl
-	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+# the configurations run side by side, and each one's report is printed whole
+signoff: rtl layout probes
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		(signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/signoff-$$name.log; \
+		[ "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: rtl layout probes unit signoff
 

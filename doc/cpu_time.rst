@@ -6,40 +6,37 @@ Every ngspice run uses one thread. Whole-circuit benches use trapezoidal integra
 Cost of the whole circuit
 -------------------------
 
-The cost is measured on the first microsecond of the ``pce`` deck at -8 dBm and typical, the whole harvester on transistors with the controller in d_cosim, as the review of the first cut measured it. The first cut and the present circuit were run side by side, each on one thread, on an 8-core machine that was running three other simulations, so both saw the same load.
+The cost is measured on the first microsecond of the ``pce`` deck at -8 dBm and typical, the whole harvester on transistors with the controller in d_cosim. Runs compared with each other were started together, each on one thread, so they saw the same load. The machine has 8 cores, and a run's CPU time per simulated microsecond nearly doubles once more than about eight simulations share it, so only runs started together can be compared.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - First cut
-     - Present circuit
-   * - MOS in the whole circuit
-     - 229
-     - 169
-   * - Accepted time points in 1 us
-     - 25053
-     - 25129
-   * - Newton iterations per time point
-     - 3.53
-     - 3.56
-   * - CPU time for 1 us
-     - 112 s
-     - 88 s
+   * - Runs started together
+     - Load beside them
+     - CPU time for 1 us
+   * - first cut against the corners' circuit (169 MOS)
+     - three other simulations
+     - 112 s and 88 s
+   * - corners' circuit (commit 2f4d751) against the present circuit with the extracted core
+     - ten other simulations
+     - 163 s and 176 s
+   * - present circuit, core from its schematic against its extraction
+     - about fourteen other simulations
+     - 166 s and 171 s
 
-The first cut was measured at 87 to 97 s per simulated microsecond while CI ran beside it, so the same 21% cut puts the present circuit near 70 to 77 s. That misses the aim of 60 s, and the item stays in the pending list. The 60 removed transistors were the controller's buffers (replaced by inverters), the clock gating of four switch drivers (now in the controller's logic), six bias transistors of the second comparator and four of the reset. The divider gained nine transistors for its thick-oxide tap switches and cascodes (findings 18 and 21), and each upper stage gained a PMOS assist and its pump (finding 17).
+The present circuit has 174 MOS: stage 1 gained a weak shunt and the hold signal a kit gate of four, while each stage switch traded its second mirror device for a hold sink. Its first microsecond costs 8% more than that of the corners' circuit, and the extraction adds 3% over the schematic, because device evaluation and not the size of the matrix sets the cost. The 459 capacitors of the extraction add nodes but no device evaluations. The aim of 60 s per microsecond is still missed (pending item cpu-per-us).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - MOS now
-   * - CCDD stages and stage-1 shunt
-     - 13
+   * - CCDD stages and stage-1 shunts
+     - 14
    * - stage switches with their drivers, two instances
-     - 62
-   * - controller boundary cells (sg13g2_inv_1)
-     - 30
+     - 64
+   * - controller boundary cells (sg13g2_inv_1) and the hold gate (sg13g2_nor2b_1)
+     - 34
    * - comparators and their shared bias
      - 32
    * - sense divider
@@ -81,7 +78,7 @@ The 40 ps step is within 0.02% of the reference, while 60 ps reads 1.2% low and 
 Simulated time of each bench
 ----------------------------
 
-Each whole-circuit bench runs only as long as its measurement needs.
+Each whole-circuit bench runs only as long as its measurement needs. The storage now gives output time constants of about 0.6 us at count 3, 1.0 us at count 2 and 3.5 us at count 1 (100 kOhm with the storage in series), 0.4 times the earlier ones, and every bench was shortened by what that allows.
 
 .. list-table::
    :header-rows: 1
@@ -90,20 +87,28 @@ Each whole-circuit bench runs only as long as its measurement needs.
      - Simulated time
      - What must happen in it
    * - function
-     - 37 us
-     - Reset released at 2.5 us, two removals at -18 dBm and a 4 us hold by 13 us; two additions at -8 dBm, settling of up to 32 cycles (8 us) and the 16-cycle hold in 12 us; the same for the two removals back at -18 dBm
+     - 32 us (was 37 us)
+     - Reset released near 2.1 us and two removals at -18 dBm, then the 16-cycle hold, by the step at 12 us; two additions at -8 dBm within the 32-cycle limit (8 us) and the hold in the 10 us to 22 us; the same for the two removals back at -18 dBm by 32 us
    * - stress
-     - 29.5 us
-     - -20 dBm down to count 1 by 9 us; the -3 dBm step at count 1 held for 6 us; back to -20 dBm for 5 us; -8 dBm for 6 us; the clock held low from 26 us and -3 dBm from 26.5 us for 3 us
+     - 25 us (was 29.5 us)
+     - -20 dBm down to count 1 by 8 us; the -3 dBm step at count 1 held for 5 us, through both additions and the clamp; back to -20 dBm for 4 us; -8 dBm for 5 us; the clock held low from 22 us and -3 dBm from 22.5 us for 2.5 us, about four count-3 time constants
    * - sensitivity
-     - 14 us
-     - From rest: reset, the removal to count 2 by 4.1 us at slow_cold and settling within 0.2% by 10 us (``sensitivity_trace`` at typical and slow_cold), then a 4 us record, one count-2 time constant (2.6 us) and the 1 us average
+     - 10 us (was 14 us)
+     - From rest: reset and the removal to count 2, then settling at the count-2 time constant of 1.0 us, and a record of 3 us that holds one time constant and the microsecond of averages
    * - pce
-     - 10 us
-     - Precharged near the settled output at count 3; one count-3 time constant (1.5 us) and the 1 us average in the record
+     - 5 us (was 10 us)
+     - Precharged near the settled output at count 3, which settles within 2 us (``pce`` at typical and -3 dBm, 10 us record); a 2 us record holds one count-3 time constant and the microsecond of averages
    * - rail
-     - 8 us
-     - Reset released, then eight clock cycles averaged at count 3, where every on-pump runs
+     - 5 us (was 8 us)
+     - Reset released near 2.1 us, then eight clock cycles averaged at count 3, where every on-pump runs
+   * - core (drawn core alone)
+     - 4 us
+     - Precharged near its settled output at count 3; a 2 us record holds one time constant and the microsecond of averages
+
+Layout checks
+-------------
+
+``make layout`` draws the core and its blocks in about 5 s, and ``signoff extract`` writes the core's extraction in about 3 s. In ``signoff run signoff/rectifier_core.toml`` the kit's KLayout DRC of all seven cells takes 11 to 17 s on one thread, and LVS and the capacitance extraction about 2 s each.
 
 CI
 --

@@ -679,3 +679,74 @@ Pumps starved by their plate wiring
 -----------------------------------
 
 The first extraction of the drawn core lost 8 points of PCE at -8 dBm against the schematic at typical (28.8% against 37.1%, ``core`` bench, 0.15 pF trim). A trim sweep on the extraction recovered only part of it (best 31.1% at -8 dBm with 0.127 pF, 1.10 V at -13 dBm, so no trim served both levels). The cause was in the switch drivers. Their 10 fF flying capacitors drive plate nodes that carry 17 to 19 fF of wiring in the drawn stage switches, 6.9 fF of it between the on and bypass plates, so each pump delivered well under half of the charge that the schematic assumed and the assists of the upper stages had less gate drive. With the flying capacitors at 25 fF in the same extraction the core gives 36.2% at -8 dBm, 1.324 V at -13 dBm and 20.4% at -3 dBm (``core`` at typical, 0.139 pF trim, capacitors enlarged in the extracted netlist). The flying capacitors are now 25 fF, and the plate wiring is being shortened.
+
+Trim chosen on the extraction
+-----------------------------
+
+The drawn wiring puts about 39 fF from each RF node to ground (the Metal4 feeds down the rf column, the trim's bottom plates and the coupling capacitors' top-plate tabs), against the 10 fF that the schematic had estimated. The trim was chosen again from the core alone on its extraction (``core`` bench, count held, 72 nH a side of Q 30), at the count that each level uses. Every point below passed the settling test, except the one marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flying capacitors
+     - Trim halves (total)
+     - Corner
+     - -13 dBm, count 2
+     - -8 dBm, count 3
+     - -3 dBm, count 3
+   * - 10 fF
+     - 6.0 um (0.11 pF)
+     - typical
+     - 0.838 V
+     - 28.0%
+     - not run
+   * - 10 fF
+     - 6.5 um (0.13 pF)
+     - typical
+     - 1.103 V
+     - 31.1%
+     - 20.8%
+   * - 10 fF
+     - 6.8 um (0.14 pF)
+     - typical
+     - 1.171 V
+     - 30.5%
+     - 19.8%
+   * - 10 fF
+     - 7.07 um (0.15 pF)
+     - typical
+     - 1.163 V
+     - 28.8%
+     - 18.6%
+   * - 25 fF
+     - 6.3 um (0.12 pF)
+     - typical
+     - 1.204 V
+     - not run
+     - 22.1%
+   * - 25 fF
+     - 6.5 um (0.13 pF)
+     - typical
+     - 1.279 V
+     - 37.6%
+     - 21.5%
+   * - 25 fF
+     - 6.8 um (0.14 pF)
+     - typical
+     - 1.324 V
+     - 36.2%
+     - 20.4%
+   * - 25 fF
+     - 6.4 um (0.12 pF)
+     - fast_hot
+     - 1.090 V
+     - 36.1%
+     - 21.0%
+   * - 25 fF
+     - 6.4 um (0.12 pF)
+     - slow_cold
+     - 1.293 V (still rising 0.5% over the last 0.6 us)
+     - 37.2%
+     - 22.4% (3.35 V, at U3)
+
+The runs with 25 fF flying capacitors used the extraction of the layout with 10 fF ones, the capacitors' sizes changed in the netlist, before the plate wiring was shortened. A smaller trim favours -3 dBm at count 3 and a larger one -13 dBm at count 2. The 6.4 um halves (0.12 pF in all) give about a point of margin at -3 dBm and 9% at -13 dBm at fast_hot, the worst corner for both, so they were kept.

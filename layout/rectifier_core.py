@@ -11,8 +11,8 @@ import switches
 # The rf column holds the trim and the three stages on one vertical axis, stage 3 at the top next to
 # the rf ports. Every block is mirrored about that axis, and rfp and rfn run down mirrored Metal4
 # buses, so each pair sees the same wire from its port. The storage lies under the column in two rows,
-# each capacitor's bottom plate on its lower node. Dc trunks run on Metal4 outside the rf buses:
-# the stack nodes on the left, vss and the shunt controls on the right.
+# each capacitor's bottom plate on its lower node. The dc trunks run on Metal4 outside the rf buses,
+# with the stack nodes on the left and vss and the shunt controls on the right.
 
 BUS = 31.5
 LEFT_TRUNKS = {"n1": -36.0, "n2": -38.0, "vout": -40.0}
