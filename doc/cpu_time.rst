@@ -87,8 +87,8 @@ Each whole-circuit bench runs only as long as its measurement needs. The storage
      - Simulated time
      - What must happen in it
    * - function
-     - 32 us (was 37 us)
-     - Reset released near 2.1 us and two removals at -18 dBm, then the 16-cycle hold, by the step at 12 us; two additions at -8 dBm within the 32-cycle limit (8 us) and the hold in the 10 us to 22 us; the same for the two removals back at -18 dBm by 32 us
+     - 28 us (was 37 us)
+     - Reset released near 2.1 us and two removals at -18 dBm (count 1 by 3.6 to 6.1 us), then the 16-cycle hold, by the step at 11 us; two additions at -8 dBm (count 3 within 2.9 us) and the hold by 19 us; two removals back at -18 dBm (count 1 within 3.9 us) and the hold by 28 us. Each dwell keeps about 1 us beyond the slowest corner of the clean-clone CI run of 93ee78e
    * - stress
      - 25 us (was 29.5 us)
      - -20 dBm down to count 1 by 8 us; the -3 dBm step at count 1 held for 5 us, through both additions and the clamp; back to -20 dBm for 4 us; -8 dBm for 5 us; the clock held low from 22 us and -3 dBm from 22.5 us for 2.5 us, about four count-3 time constants

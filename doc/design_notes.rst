@@ -750,3 +750,8 @@ The drawn wiring puts about 39 fF from each RF node to ground (the Metal4 feeds 
      - 22.4% (3.35 V, at U3)
 
 The runs with 25 fF flying capacitors used the extraction of the layout with 10 fF ones, the capacitors' sizes changed in the netlist, before the plate wiring was shortened. A smaller trim favours -3 dBm at count 3 and a larger one -13 dBm at count 2. The 6.4 um halves (0.12 pF in all) give about a point of margin at -3 dBm and 9% at -13 dBm at fast_hot, the worst corner for both, so they were kept.
+
+Count 1 weaker at -18 dBm
+-------------------------
+
+In the function bench on the extracted core, count 1 at -18 dBm settles at 0.259, 0.297 and 0.236 V at typical, slow_cold and fast_hot (clean-clone CI run of 93ee78e), against 0.46, 0.54 and 0.39 V on the previous core's schematic. The counts are still right at every corner, but count 1 then gives 4 to 6% PCE. Count 1 presents the highest input resistance, so the match is sharpest there, and the smaller trim and the drawn wiring moved its resonance. The cause is not traced further yet. The per-count tables and the thresholds for both directions must account for it, so it is listed with the both-directions item.

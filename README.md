@@ -1,6 +1,12 @@
 # MinWattHarvest
 
-MinWattHarvest is a 915 MHz differential RF energy-harvesting rectifier on IHP SG13G2 for the wake-up receiver of a battery-free sensor radio. Three cross-coupled differential-drive (CCDD) stages are stacked between ground and the output. Stage 1 is always in, and stages 2 and 3 are brought in by bypass switches as the output rises, so that no active stage holds more than about 1.1 V and the reverse leakage of unused stages is kept off the output. Each switch is driven by a charge pump that rides on the switch's own source node, and the controller supplies the gated 4 MHz pump phases through kit inverters. An rhigh sense divider, two instances of one hysteretic comparator, a power-on reset and a SystemVerilog stage-count controller choose the count. The main figure is power dynamic range: the span of available input power, within -20 to -3 dBm, over which power conversion efficiency into 100 kOhm stays at or above 20%.
+MinWattHarvest is a 915 MHz differential RF energy-harvesting rectifier on IHP SG13G2 for the wake-up receiver of a battery-free sensor radio. Three cross-coupled differential-drive (CCDD) stages are stacked between ground and the output. Stage 1 is always in, and stages 2 and 3 are brought in by bypass switches as the output rises, so that no active stage holds more than about 1.1 V and the reverse leakage of unused stages is kept off the output. Each switch is driven by a charge pump that rides on the switch's own source node, and the controller supplies the gated 4 MHz pump phases through kit inverters. An rhigh sense divider, two instances of one hysteretic comparator, a power-on reset and a SystemVerilog stage-count controller choose the count. The up comparator also drives the shunts across the stages without waiting for the clock: a weak set-current shunt of about 15 uA regulates the output at U3 at count 3, and a hold shunt of about 0.4 mA, gated off at count 3, holds counts 1 and 2 at their up threshold while a stage is added. The main figure is power dynamic range: the span of available input power, within -20 to -3 dBm, over which power conversion efficiency into 100 kOhm stays at or above 20%.
+
+The rectifier core (the three stages, stage 1's coupling and shunts, both stage switches with their drivers, the storage and the match trim) is drawn from the kit's PCells by `layout/rectifier_core.py`, passes the kit's DRC and LVS, and is simulated from its capacitance extraction in every harvester bench. The divider, comparators, bias and reset are still simulated from their schematics with estimated wire loads.
+
+![drawn rectifier core](doc/rectifier_core.png)
+
+The picture is written from the GDS by `layout/picture.py` (`make picture`).
 
 ```
          off-chip                        rectifier core                              control rail (vdd)
