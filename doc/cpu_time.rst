@@ -113,7 +113,7 @@ Layout checks
 CI
 --
 
-The clean-clone CI run of commit ea8cda6 (171 MOS, cell-like edges from the co-simulation bridge) took 3993 s (67 minutes) of wall time on 8 cores, with nothing else running on the machine. The minutes of each run below are wall minutes of its one ngspice thread, read from the times of its deck and its log, with up to eight runs at a time, so they are close to its CPU minutes.
+The clean-clone CI run of commit 93ee78e took 7310 s (122 minutes) of wall time on 8 cores and about 695 CPU minutes in all. For its first 25 minutes seven other simulations shared the machine, which roughly halved the speed of its runs, and its two configurations ran one after the other. On this machine a whole-circuit run costs about 165 s of wall time per simulated microsecond once eight runs share it, against about 100 s with three, so the minutes below are wall minutes of each run's one ngspice thread, read from the times of its deck and its log.
 
 .. list-table::
    :header-rows: 1
@@ -124,46 +124,53 @@ The clean-clone CI run of commit ea8cda6 (171 MOS, cell-like edges from the co-s
      - slow_cold
      - fast_hot
    * - function
-     - 37 us
-     - 46.1
-     - 47.8
-     - 46.7
+     - 32 us
+     - 100
+     - 100
+     - 97
    * - stress
-     - 29.5 us
-     - 36.8
-     - 36.9
-     - 36.1
+     - 25 us
+     - 67
+     - 70
+     - 67
    * - sensitivity (-13 dBm)
-     - 14 us
-     - 21.0
-     - 21.4
-     - 19.2
+     - 10 us
+     - 41
+     - 43
+     - 40
    * - sensitivity (-15 dBm, stretch row)
-     - 14 us
-     - 17.7
+     - 10 us
+     - 28
      - not run (typical only)
      - not run (typical only)
    * - pce (-8 dBm)
-     - 10 us
-     - 15.2
-     - 15.5
-     - 14.0
+     - 5 us
+     - 28
+     - 28
+     - 14
    * - pce (-3 dBm)
-     - 10 us
-     - 14.5
-     - 13.9
-     - 13.1
+     - 5 us
+     - 15
+     - 16
+     - 14
    * - rail
-     - 8 us
-     - 10.9
+     - 5 us
+     - 15
      - not run (typical only)
      - not run (typical only)
-   * - startup, comparator (30 samples, 2 to 3 s each)
-     - block benches
+   * - core (drawn core alone, -8 dBm)
+     - 4 us
+     - 7
+     - 6
+     - 6
+   * - startup, comparator (30 samples), both planted faults
+     - block benches and layout checks
      - under 2 in all
-     - 0.4
-     - 0.5
+     - under 1
+     - under 1
 
-The whole-circuit runs add up to about 437 CPU minutes, and the planted comparator fault adds 9 s, against the aim of 360. The stress bench now runs its whole 29.5 us at every corner, where it stopped at 26.5 us before, and the sensitivity bench was cut from 20 to 14 us. The function bench costs 75 to 78 s per simulated microsecond with eight runs sharing the machine. The wall time of 67 minutes misses the 50-minute budget, and both stay in the pending list (item cpu-per-us). The longest run, the function bench at 48 minutes, sets the floor of the wall time on any number of cores. On 2 cores the same runs would take about 3.6 hours, beyond CI's 2 hours, so a machine with fewer cores needs the cost cut further before it can run this CI.
+The runs of the first 25 minutes (function, the first sensitivity and pce runs) took up to twice as long as they would alone. The stress runs started only when those slots freed, 43 minutes in, so function and stress ended together near 110 minutes, and the core's configuration added 12 minutes after them.
 
-Earlier runs: the clean-clone CI run of cd7c74d took 4486 s (75 minutes) on 8 cores with two or three other simulations beside it, and that of 37e0b33 took 3518 s (59 minutes), about 400 CPU minutes, with the stress bench stopping at 26.5 us at two corners and one other run beside it for its first 25 minutes.
+After that run the function bench was cut from 32 to 28 us, from the settling times that it measured (every dwell keeps about 1 us beyond the slowest corner). The harvester's configuration now lists its two longest benches first, so that stress starts with function, and ``make test`` runs the two configurations side by side. At 165 s per microsecond this puts function (28 us) near 77 minutes and stress (25 us) near 69 minutes, started together, with the core's configuration in the free slots, so CI is expected near 85 minutes on 8 cores. That misses the aim of 45 minutes and 300 CPU minutes, and the item stays in the pending list (cpu-per-us). A 2-core machine would need about 700 CPU minutes of this machine's speed at full load, about 350 minutes of wall time, far beyond CI's 120, so a machine with fewer cores needs the cost cut further before it can run this CI.
+
+Earlier runs: the clean-clone CI run of ea8cda6 (the schematic core, 37 us function bench) took 3993 s (67 minutes) on 8 cores with nothing else running, on a machine where eight parallel runs cost 75 to 78 s per simulated microsecond.

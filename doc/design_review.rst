@@ -182,7 +182,7 @@ The schematic after the corners work was reviewed from its netlists, benches, me
      - At -3 dBm with ff devices and wcs capacitors the core gave 17.3%, against 19.9% with bcs capacitors, about 0.1 point per fF of input capacitance, while the drawn wiring adds more than that.
      - serious
      - The trim is chosen on the extracted core across the three corners, and the core is run at the crossings of transistors against passives.
-     - ``core`` bench on the extraction at typical, four trims (design notes): the drawn wiring puts about 39 fF on each RF node, and the trim fell from 0.15 to 0.12 pF (two 6.4 um halves). With it the core gives 21.0% at -3 dBm, 36.1% at -8 dBm and 1.090 V at -13 dBm at fast_hot. Crossing runs: see the crossings page.
+     - ``core`` bench on the extraction at typical, four trims (design notes): the drawn wiring puts about 39 fF on each RF node, and the trim fell from 0.15 to 0.12 pF (two 6.4 um halves). With it the core gives 21.0% at -3 dBm, 36.1% at -8 dBm and 1.090 V at -13 dBm at fast_hot, and the whole circuit on the extraction 21.01%, 35.96% and 1.089 V there (CI run of 93ee78e), so ``pce_m3`` keeps 1.0 point and ``sensitivity`` 9%. At the crossings the core misses twice: 0.875 V at -13 dBm with ss devices and bcs capacitors, and 19.2% at -3 dBm with ff devices and wcs capacitors (crossings page, pending item core-crossings).
    * - 26
      - The per-count tables behind the thresholds were 3 us records against a count-1 time constant near 10 us, and settled tables at the old storage would cost about 14 CPU hours.
      - serious
@@ -207,22 +207,53 @@ The schematic after the corners work was reviewed from its netlists, benches, me
      - The stress probes reported reverse junction bias only, so a forward-biased drain junction of a bypassed stage went unseen.
      - minor
      - The probes report the largest forward bias beside the reverse one.
-     - The stress decks now print ``forward_v`` (``benches/gen_stress.py``, with a unit test of the probe direction); figures in the results.
+     - The stress decks now print ``forward_v`` (``benches/gen_stress.py``, with a unit test of the probe direction). On the extracted core it reads 0.93, 0.93 and 0.88 V at typical, slow_cold and fast_hot (CI run of 93ee78e), on the divider's keeper-supply PMOS at start-up and on stage 3's PMOS-assist pump clamp, so two junctions do forward-bias (pending item forward-bias).
    * - 31
      - CI took 67 minutes and about 437 CPU minutes on 8 cores, which on a 2-core machine exceeds CI's limit, and three committed decks of 5,700 lines held generated probes.
      - serious
      - Shorter output time constants and benches, and probes written under ``build/`` by make.
-     - The stress probes are generated into ``build/probes`` and the decks shrank to under 60 lines. Bench times and CI cost are on the CPU time page.
+     - The stress probes are generated into ``build/probes`` and the decks shrank to under 100 lines. The benches were cut to 28, 25, 10, 5 and 5 us (function, stress, sensitivity, pce, rail). The clean-clone CI run of 93ee78e still took 122 minutes on 8 cores, partly beside other simulations, on a machine about twice as slow per run as before; with the longest benches first and the configurations side by side about 85 minutes is expected, so the aim is missed (pending item cpu-per-us, CPU time page).
    * - 32
      - With ss devices at 1.08 V and -40 C and bcs capacitors, -3 dBm brought the output to U3, and the shunts dumped it from 3.40 to 2.56 V every 1.3 us, so PCE fell to 19.6%.
      - fatal
      - Set-current shunts mirrored from a weak sink (about 15 uA at count 3) and a hold sink (about 0.4 mA, counts 1 and 2 only), released as soon as the sink stops.
      - ``pce`` at -3 dBm at that crossing (schematic, 10 us record): the output cycles between 3.20 and 3.41 V every 0.79 us, and PCE averaged over four cycles is 22.07%, settled within 0.02% (19.6% before). Typical is unchanged at 20.83% (3.23 V, under U3).
 
+Schematic and extraction
+------------------------
+
+The rows that the specification judges on extracted transistors, with the present core drawn and simulated from its extraction (clean-clone CI run of 93ee78e), beside the last schematic figures (clean-clone CI run of ea8cda6). The schematic column is the previous core: its storage, shunts, flying capacitors and trim were changed before the core was drawn, and the present core's schematic was not rerun at the three corners (pending item schematic-side-by-side).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Previous core, schematic
+     - Present core, extraction
+   * - pce_m8 (-8 dBm)
+     - tt / slow_cold / fast_hot
+     - 37.37 / 34.04 / 35.31%
+     - 38.62 / 36.88 / 35.96%
+   * - pce_m3 (-3 dBm)
+     - tt / slow_cold / fast_hot
+     - 20.91 / 20.68 / 20.04%
+     - 22.06 / 22.38 / 21.01%
+   * - sensitivity (-13 dBm)
+     - tt / slow_cold / fast_hot
+     - 1.309 / 1.293 / 1.129 V
+     - 1.260 / 1.283 / 1.089 V
+   * - stress (worst device)
+     - tt / slow_cold / fast_hot
+     - 1.545 / 1.690 / 1.555 V
+     - 1.700 / 1.789 / 1.624 V
+
+The first extraction lost 8 points at -8 dBm against the schematic, because the drivers' plate wiring starved their 10 fF pumps. With 25 fF flying capacitors, shorter plate wiring and the trim chosen on the extraction, PCE rose above the previous schematic at every corner, while the output at -13 dBm fell by 0.01 to 0.05 V. The stress figure rose on stage 3's PMOS assist, whose gate the larger pumps hold a full rail below top when -3 dBm arrives with the clock stopped.
+
 Expected stage count at each level
 ----------------------------------
 
-The count that each named level settles at, from the settled core outputs at each count (``core_count`` at -18 and -13 dBm, the whole-circuit ``pce`` and ``sensitivity`` runs at -8, -13 and -3 dBm) against the thresholds U1 0.66 V, U2 1.51 V, D2 0.60 V and D3 1.29 V (30-sample means of ``thresholds`` at typical). Schematic, present core and match.
+The count that each named level settled at on the previous core's schematic, from the settled core outputs at each count (``core_count`` at -18 and -13 dBm, the whole-circuit ``pce`` and ``sensitivity`` runs at -8, -13 and -3 dBm) against the thresholds U1 0.66 V, U2 1.51 V, D2 0.60 V and D3 1.29 V (30-sample means of ``thresholds`` at typical). Schematic, present core and match.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +280,5 @@ The count that each named level settles at, from the settled core outputs at eac
      - 3 (3.19 V)
 
 These counts were read against D3 at 1.29 V, where counts 2 and 3 were both stable at -13 dBm at typical and fast_hot. D3 now shares the U2 tap and trips at 1.488 V (``thresholds`` at typical, one sample), so count 3 at -13 dBm lies under D3 at every corner and -13 dBm settles at count 2 (``sensitivity``, CI run of ea8cda6: 1.309, 1.293 and 1.129 V at typical, slow_cold and fast_hot). At fast_hot the count-3 output at -13 dBm clears D3 by 3.7% and the count-2 output at -8 dBm clears U2 by 8.3%, both under the 10% of rule 2, so the item stays listed as pending. Reached from count 1 (``from_below``, commit 511dbce), fast_hot stays at count 1 at -13 dBm with 0.567 V, under U1, so counts 1 and 2 are both stable there. This is listed as pending.
+
+This table predates the drawn core. On the extraction the function bench still ends at counts 1, 3 and 1 at every corner, but count 1 at -18 dBm settles at only 0.26, 0.30 and 0.24 V (CI run of 93ee78e), so the table is rebuilt from settled tables of the drawn core with the model (pending items model and both-directions).

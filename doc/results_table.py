@@ -6,6 +6,9 @@ import sys
 import tomllib
 from collections import defaultdict
 
+# benches whose circuit holds the drawn core, which is simulated from its extraction
+CORE_BENCHES = {"function", "sensitivity", "pce", "stress", "rail", "core"}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -41,7 +44,12 @@ def main(argv=None):
         where = worst["where"]
         if len(records) > 1 and all(float(r["value"]) == value for r in records):
             where = "every corner"
-        print(f"| {row['name']} | {limit} | {value:.4g} | {'met' if met else 'missed'} | {where} | {worst['netlist']} | {args.run} |")
+        source = worst["netlist"]
+        if row["figure"].split(".")[0] in CORE_BENCHES and source == "schematic":
+            source = "extracted core, other blocks schematic"
+        elif source == "layout":
+            source = "extracted layout"
+        print(f"| {row['name']} | {limit} | {value:.4g} | {'met' if met else 'missed'} | {where} | {source} | {args.run} |")
 
 
 if __name__ == "__main__":

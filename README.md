@@ -22,23 +22,23 @@ The picture is written from the GDS by `layout/picture.py` (`make picture`).
 ```
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by `.ci/run` (`signoff run signoff/harvester.toml`) on a clean clone of commit ea8cda6 at the typical, slow_cold and fast_hot corners, with 30 mismatch samples for the offset. The figure shown is the worst over the corners, and "where" names the corner that set it. The table was written from that run's `values.csv` by `doc/results_table.py`. A row marked not measured has no bench yet, or gave no value at one corner or more, and stands in `signoff/pending` with its reason and the figures that were measured.
+Every figure below was made by `.ci/run` (`signoff run` on `signoff/harvester.toml` and `signoff/rectifier_core.toml`) on a clean clone of commit 93ee78e at the typical, slow_cold and fast_hot corners, with 30 mismatch samples for the offset. The rectifier core is simulated from the capacitance extraction of its layout, and the divider, comparators, bias, reset and controller boundary from their schematics, as the source column says. The figure shown is the worst over the corners, and "where" names the corner that set it. The table was written from that run's `values.csv` files by `doc/results_table.py`. A row marked not measured has no bench yet and stands in `signoff/pending` with its reason. The drawn core passes the kit's DRC and LVS, and its planted layout fault fails LVS (`signoff run signoff/rectifier_core.toml`: SIGNOFF PASS). The harvester's verdict is SIGNOFF OPEN, with every miss listed.
 
 | row | limit | figure | status | where | source | run |
 |---|---|---|---|---|---|---|
-| function_tt | at most 0 errors | 0 | met | tt | schematic | CI run of ea8cda6, 2026-12-23 |
-| function | at most 0 errors | 0 | met | every corner | schematic | CI run of ea8cda6, 2026-12-23 |
-| settling | at most 32 cycles | 18.5 | met | slow_cold | schematic | CI run of ea8cda6, 2026-12-23 |
-| loop_stability | at most 0 changes | 0 | met | every corner | schematic | CI run of ea8cda6, 2026-12-23 |
-| sensitivity | at least 1 V | 1.129 | met | fast_hot pin_dbm=-13 | schematic | CI run of ea8cda6, 2026-12-23 |
-| pce_m8 | at least 25 % | 34.04 | met | slow_cold pin_dbm=-8 | schematic | CI run of ea8cda6, 2026-12-23 |
-| pce_m3 | at least 20 % | 20.04 | met | fast_hot pin_dbm=-3 | schematic | CI run of ea8cda6, 2026-12-23 |
+| function_tt | at most 0 errors | 0 | met | tt | extracted core, other blocks schematic | CI run of 93ee78e, 2026-12-24 |
+| function | at most 0 errors | 0 | met | every corner | extracted core, other blocks schematic | CI run of 93ee78e, 2026-12-24 |
+| settling | at most 32 cycles | 15.5 | met | tt | extracted core, other blocks schematic | CI run of 93ee78e, 2026-12-24 |
+| loop_stability | at most 0 changes | 0 | met | every corner | extracted core, other blocks schematic | CI run of 93ee78e, 2026-12-24 |
+| sensitivity | at least 1 V | 1.089 | met | fast_hot pin_dbm=-13 | extracted core, other blocks schematic | CI run of 93ee78e, 2026-12-24 |
+| pce_m8 | at least 25 % | 35.96 | met | fast_hot pin_dbm=-8 | extracted core, other blocks schematic | CI run of 93ee78e, 2026-12-24 |
+| pce_m3 | at least 20 % | 21.01 | met | fast_hot pin_dbm=-3 | extracted core, other blocks schematic | CI run of 93ee78e, 2026-12-24 |
 | pdr | at least 10 dB | not measured | open | | | see signoff/pending |
-| stress | at most 1.32 V | 1.69 | missed | slow_cold | schematic | CI run of ea8cda6, 2026-12-23 |
-| junction | at most 12 V | 3.48 | met | slow_cold | schematic | CI run of ea8cda6, 2026-12-23 |
-| offset | at most 5 mV | 2.773 | met | tt, sigma of 30 samples | schematic | CI run of ea8cda6, 2026-12-23 |
+| stress | at most 1.32 V | 1.789 | missed | slow_cold | extracted core, other blocks schematic | CI run of 93ee78e, 2026-12-24 |
+| junction | at most 12 V | 3.669 | met | slow_cold | extracted core, other blocks schematic | CI run of 93ee78e, 2026-12-24 |
+| offset | at most 5 mV | 2.773 | met | tt, sigma of 30 samples | schematic | CI run of 93ee78e, 2026-12-24 |
 | rail_current | at most 4 uA | not measured | open | | | see signoff/pending |
-| startup | at most 20 us | 3.77 | met | slow_cold | schematic | CI run of ea8cda6, 2026-12-23 |
+| startup | at most 20 us | 3.77 | met | slow_cold | schematic | CI run of 93ee78e, 2026-12-24 |
 | model_agreement | at most 8 % | not measured | open | | | see signoff/pending |
 | logic_bench | at most 0 failures | not measured | open | | | see signoff/pending |
 | logic_reset | at most 0 outputs | not measured | open | | | see signoff/pending |
@@ -46,9 +46,10 @@ Every figure below comes from the schematic (no block is drawn yet) and was made
 | flow_slack_slow | at least 0 ns | not measured | open | | | see signoff/pending |
 | flow_slack_fast | at least 0 ns | not measured | open | | | see signoff/pending |
 | pdr_stretch | at least 14 dB (stretch) | not measured | open | | | see signoff/pending |
-| sensitivity_stretch | at least 1 V (stretch) | 0.9985 | missed | tt pin_dbm=-15 | schematic | CI run of ea8cda6, 2026-12-23 |
+| sensitivity_stretch | at least 1 V (stretch) | 0.9101 | missed | tt pin_dbm=-15 | extracted core, other blocks schematic | CI run of 93ee78e, 2026-12-24 |
+| core_pce_m8 | at least 25 % | 36.34 | met | fast_hot pin_dbm=-8 | extracted layout | CI run of 93ee78e, 2026-12-24 |
 
-Other figures of the same run: the final stage counts at -18, -8 and -18 dBm are 1, 3 and 1 at every corner, and settling takes 16.5 to 18.5 cycles. PCE at -8 dBm is 37.4, 34.0 and 35.3% and at -3 dBm 20.9, 20.7 and 20.0% at typical, slow_cold and fast_hot, and the output at -13 dBm is 1.309, 1.293 and 1.129 V at count 2, each from a settled record. The stress bench finished at every corner: 1.545, 1.690 and 1.555 V (stage 2's NMOS assist at typical and slow_cold, the divider's D2 cascode at fast_hot) and 3.45, 3.48 and 3.36 V of junction bias. The stretch row at -15 dBm gives 0.9985 V at typical, just under its 1.0 V. These PCE and output figures are a few tenths of a point below those of earlier runs, because the bench's co-simulation bridge now drives the controller's boundary cells with cell-like edges (design notes, "Stress fixes merged"). The analog blocks draw 1.35 uA from the control rail at typical, 1.2 V and -8 dBm at count 3 with the clock running (rail bench of 37e0b33, before the controller's share, whose routed power report does not exist yet). That CI run took 3993 s (67 minutes) on 8 cores with nothing else running. The thresholds are U1 0.66 V, U2 1.51 V, U3 3.35 V and D2 0.60 V against vref 0.3 V (30-sample means of 511dbce), and D3, which now shares the U2 tap, is 1.488 V (one sample at typical). The expected count at each level and corner is tabulated in the design review.
+Other figures of the same run: the final stage counts at -18, -8 and -18 dBm are 1, 3 and 1 at every corner, and settling takes 14.5 to 15.5 cycles. PCE at -8 dBm is 38.6, 36.9 and 36.0% and at -3 dBm 22.1, 22.4 and 21.0% at typical, slow_cold and fast_hot, and the output at -13 dBm is 1.260, 1.283 and 1.089 V at count 2, each from a settled record. The core alone gives 39.8, 37.9 and 36.3% at -8 dBm. Count 1 at -18 dBm settles at only 0.26, 0.30 and 0.24 V, much lower than on the previous core's schematic, which the design notes record. The stress bench gives 1.700, 1.789 and 1.624 V, each on stage 3's PMOS assist gate to drain after -3 dBm arrives with the clock stopped, 3.61, 3.67 and 3.48 V of reverse junction bias and 0.93, 0.93 and 0.88 V of forward bias. The analog blocks draw 1.63 uA from the control rail at typical, 1.2 V and -8 dBm at count 3 with the clock running (rail bench, before the controller's share, whose routed power report does not exist yet). That CI run took 7310 s on 8 cores. Its first 25 minutes shared the machine with seven other simulations, and its two configurations ran one after the other; the CPU time page gives the cost and what was changed after it. The thresholds are those of the previous schematic (U1 0.66 V, U2 1.51 V, U3 3.35 V, D2 0.60 V, D3 1.488 V against vref 0.3 V).
 
 ## Use
 
