@@ -572,6 +572,10 @@ Attempts on the open rows
      - 4
      - the same merged with the assist-gate keeper, series rhigh taken out, cell-like edges from the co-simulation bridge
      - 1.545 V at typical and 1.690 V at slow_cold (stage 2's NMOS assist, gate to drain), 1.555 V at fast_hot (divider D2 cascode, gate to source); junction met at 3.45, 3.48 and 3.36 V
+   * - stress
+     - figure on the drawn core (no change aimed at stress)
+     - extracted core with set-current shunts, 25 fF flying capacitors and the smaller storage (clean-clone CI run of 93ee78e)
+     - 1.700, 1.789 and 1.624 V at typical, slow_cold and fast_hot (stage 3's PMOS assist, gate to drain, after -3 dBm arrives with the clock stopped); junction met at 3.61, 3.67 and 3.48 V
 
 D3 on the U2 tap
 ----------------

@@ -58,7 +58,7 @@ Two commands set everything up and run on a fresh machine of this kind (they nee
 | command | what it does |
 |---|---|
 | `make run` | builds the controller for Icarus and runs the whole-circuit step test at typical (-18, -8 and -18 dBm), printing the final stage count of each dwell, the settling cycles and the output levels |
-| `make test` | what CI runs: builds the controller for Icarus and the drawn core's GDS, extracts the core, writes the stress probes, runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make test` | what CI runs: builds the controller for Icarus and the drawn core's GDS, extracts the core, writes the stress probes, runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, side by side, and prints each report whole |
 
 `make sim BENCH=pce CORNER=slow_cold` runs one bench at one corner. `make layout` draws the rectifier core into `build/gds/`, and `make picture` renders `doc/rectifier_core.png` from it. `make recorded` runs the block and whole-circuit benches whose results the design review records, and `make crossings` runs each block's shortest bench at the crossings of the specified ranges. Neither is part of CI.
 
