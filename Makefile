@@ -107,15 +107,19 @@ loss-budget: rtl
 CROSS := signoff sim benches/crossings.toml
 CROSS_CORNERS := fast_hot_low,slow_cold_bcs,fast_hot_wcs
 CORE_CROSS := signoff sim benches/core_crossings.toml
+WHOLE_CROSS := signoff sim benches/whole_crossings.toml
 crossings: rtl layout
 	$(CROSS) startup --corner $(CROSS_CORNERS)
 	$(CROSS) comparator --corner $(CROSS_CORNERS)
 	$(CROSS) divider_step --corner $(CROSS_CORNERS)
+	$(CROSS) thresholds --corner $(CROSS_CORNERS)
 	$(CROSS) bypass_drop --corner $(CROSS_CORNERS)
 	$(CROSS) switch_release --corner $(CROSS_CORNERS)
 	$(CROSS) cosim_check --corner $(CROSS_CORNERS)
 	$(CORE_CROSS) core --corner slow_cold_bcs,fast_hot_wcs --at count=3 --at pin_dbm=-8,-3
 	$(CORE_CROSS) core --corner slow_cold_bcs,fast_hot_wcs --at count=2 --at pin_dbm=-13
+	$(WHOLE_CROSS) from_below --corner fast_hot_low --at pin_dbm=-11.0,-10.15 --at t_end=20u
+	$(WHOLE_CROSS) model --corner fast_hot_low
 
 # per-count tables, the model's pdr and the closed loop at -12 dbm, at every corner
 model: rtl layout

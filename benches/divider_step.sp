@@ -6,13 +6,13 @@ vref ref 0 {vref}
 * up steps from 0.7 to 1.05 of the threshold, down steps from 1.5 to 0.95
 vout1 drive1 0 dc 0.35 pwl(0 0.35 1u 0.35 1.005u 0.525)
 rout1 drive1 out1 1k
-vout2 drive2 0 dc 0.966 pwl(0 0.966 1u 0.966 1.005u 1.449)
+vout2 drive2 0 dc 0.903 pwl(0 0.903 1u 0.903 1.005u 1.3545)
 rout2 drive2 out2 1k
 vout3 drive3 0 dc 2.345 pwl(0 2.345 1u 2.345 1.005u 3.5)
 rout3 drive3 out3 1k
 vout4 drive4 0 dc 0.75 pwl(0 0.75 1u 0.75 1.005u 0.475)
 rout4 drive4 out4 1k
-vout5 drive5 0 dc 1.8 pwl(0 1.8 1u 1.8 1.005u 1.14)
+vout5 drive5 0 dc 1.665 pwl(0 1.665 1u 1.665 1.005u 1.0545)
 rout5 drive5 out5 1k
 
 * select levels through standard cells
@@ -63,10 +63,10 @@ let fin = v(up1)[10]
 set fin_1 = "$&fin"
 let err = 100*(v(up1)[10]/v(out1)[10]*0.5/0.3 - 1)
 set err_u1 = "$&err"
-dc vout2 0.966 1.449 0.0483
+dc vout2 0.903 1.3545 0.04515
 let fin = v(up2)[10]
 set fin_2 = "$&fin"
-let err = 100*(v(up2)[10]/v(out2)[10]*1.38/0.3 - 1)
+let err = 100*(v(up2)[10]/v(out2)[10]*1.29/0.3 - 1)
 set err_u2 = "$&err"
 dc vout3 2.345 3.5 0.1155
 let fin = v(up3)[10]
@@ -78,10 +78,10 @@ let fin = v(dn4)[10]
 set fin_4 = "$&fin"
 let err = 100*(v(dn4)[10]/v(out4)[10]*0.5/0.3 - 1)
 set err_d2 = "$&err"
-dc vout5 1.8 1.14 -0.066
+dc vout5 1.665 1.0545 -0.06105
 let fin = v(dn5)[10]
 set fin_5 = "$&fin"
-let err = 100*(v(dn5)[10]/v(out5)[10]*1.2/0.3 - 1)
+let err = 100*(v(dn5)[10]/v(out5)[10]*1.11/0.3 - 1)
 set err_d3 = "$&err"
 
 * step response

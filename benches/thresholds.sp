@@ -17,10 +17,10 @@ xil sel_lo sel_lo_n vdd 0 sg13g2_inv_1
 * each threshold on its own divider and comparator, ramped across it by 7% and back
 * up thresholds are approached rising and down thresholds falling, as in the loop; the return gives the release
 vu1 ru1 0 pwl(0 {0.5 * (1 - span)} {ramp} {0.5 * (1 + span)} {2 * ramp} {0.5 * (1 - span)})
-vu2 ru2 0 pwl(0 {1.38 * (1 - span)} {ramp} {1.38 * (1 + span)} {2 * ramp} {1.38 * (1 - span)})
+vu2 ru2 0 pwl(0 {1.29 * (1 - span)} {ramp} {1.29 * (1 + span)} {2 * ramp} {1.29 * (1 - span)})
 vu3 ru3 0 pwl(0 {3.35 * (1 - span)} {ramp} {3.35 * (1 + span)} {2 * ramp} {3.35 * (1 - span)})
 vd2 rd2 0 pwl(0 {0.5 * (1 + span)} {ramp} {0.5 * (1 - span)} {2 * ramp} {0.5 * (1 + span)})
-vd3 rd3 0 pwl(0 {1.2 * (1 + span)} {ramp} {1.2 * (1 - span)} {2 * ramp} {1.2 * (1 + span)})
+vd3 rd3 0 pwl(0 {1.11 * (1 + span)} {ramp} {1.11 * (1 - span)} {2 * ramp} {1.11 * (1 + span)})
 rou1 ru1 out_u1 1k
 rou2 ru2 out_u2 1k
 rou3 ru3 out_u3 1k

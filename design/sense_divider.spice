@@ -5,13 +5,14 @@
 * U1 and D2 share one tap at 0.5 V: count 1 never reaches 20% while count 2 does from about -16 dBm, so count 1 hands over at 0.5 V
 * (-16.6 to -14 dBm over the corners), and count 2 falls back under 0.5 V near -17 dBm, above its -18 dBm level (0.29 to 0.37 V)
 * and under its level where count 1 trips (0.58 V or more), so neither hand-over undoes the other
-* U2 at 1.38 V: at fast_hot count 2 falls under 20% above -10 dBm (1.43 V), so it must hand over to count 3 below that
-* D3 at 1.2 V on its own tap: at slow_cold count 2 gives a little more than count 3 near -12 dBm (1.47 V), so a D3 near U2
-* would undo each addition there; at 1.2 V count 2 lies 0.1 V or more under U2 wherever count 3 falls under D3,
+* U2 at 1.29 V: with ff devices at 85 C on the 1.08 V rail count 2 falls under 20% above -10.3 dBm (1.37 V), so it
+* hands over to count 3 near -10.9 dBm there, three sigma of comparator offset inside the 20% span
+* D3 at 1.11 V on its own tap: at slow_cold count 2 gives about as much as count 3 near -13 dBm, so D3 sits 0.2 V under
+* U2, where each hand-over there leaves the other count 0.1 V from the threshold that would undo it,
 * and both counts give 20% and 1.0 V or more inside the window, -13 dBm included
 .param ru1={0.3/0.5}
-.param rd3={0.3/1.2}
-.param ru2={0.3/1.38}
+.param rd3={0.3/1.11}
+.param ru2={0.3/1.29}
 .param ru3={0.3/3.326}
 
 * string and kit constants
@@ -45,23 +46,23 @@ xc1a u3 vss cap_cmim w={a1} l={a1}
 xc1b u3 vss cap_cmim w={a1} l={a1}
 * 5.04 pF: the other half
 xr2 u2 u3 vss rhigh w=0.5u l={r2*weff/rsh} b=0
-* 2.80 Mohm: u2 tap at 0.3 / 1.38 of out
+* 3.13 Mohm: u2 tap at 0.3 / 1.29 of out
 xc2 u2 u3 cap_cmim w={a2} l={a2}
-* 7.2 pF: tau over r2 plus the substrate charge below
+* 6.5 pF: tau over r2 plus the substrate charge below
 xr3 d3 u2 vss rhigh w=0.5u l={r3*weff/rsh} b=0
-* 0.72 Mohm: d3 tap at 0.3 / 1.2 of out
+* 0.83 Mohm: d3 tap at 0.3 / 1.11 of out
 xc3a d3 u2 cap_cmim w={a3} l={a3}
-* 7.1 pF: a quarter of tau over r3 plus the substrate charge below
+* 6.2 pF: a quarter of tau over r3 plus the substrate charge below
 xc3b d3 u2 cap_cmim w={a3} l={a3}
-* 7.1 pF: second quarter
+* 6.2 pF: second quarter
 xc3c d3 u2 cap_cmim w={a3} l={a3}
-* 7.1 pF: third quarter
+* 6.2 pF: third quarter
 xc3d d3 u2 cap_cmim w={a3} l={a3}
-* 7.1 pF: last quarter
+* 6.2 pF: last quarter
 xr4 u1 d3 vss rhigh w=0.5u l={r4*weff/rsh} b=0
-* 7.7 Mohm: u1 and d2 tap at 0.3 / 0.5 of out
+* 7.25 Mohm: u1 and d2 tap at 0.3 / 0.5 of out
 xc4 u1 d3 cap_cmim w={a4} l={a4}
-* 2.8 pF: tau over r4 plus the substrate charge below
+* 2.95 pF: tau over r4 plus the substrate charge below
 xr5 out u1 vss rhigh w=0.5u l={r5*weff/rsh} b=0
 * 8.8 Mohm: brings the string to 22 Mohm, 0.45% of the load current
 xc5 out u1 cap_cmim w={a5} l={a5}

@@ -16,7 +16,8 @@ LOAD_OHM = 100e3
 PCE_FLOOR_PCT = 20.0
 FIRST_DBM = -20.0
 LAST_DBM = -3.0
-STEP_DB = 0.5
+# a dip under 20% between a count's fall and its hand-over can be 0.2 dB wide, so the sweep steps finer than that
+STEP_DB = 0.1
 REST_DBM = -12.0
 LEVEL = re.compile(r"^level (up|down|rest) (\S+) ([123]) (\S+) ([01]) (\S+)$")
 

@@ -3,8 +3,8 @@
 module sweep_tb;
 
     localparam real FIRST_DBM    = -20.0;
-    localparam real STEP_DB      = 0.5;
-    localparam int  LEVELS       = 35;
+    localparam real STEP_DB      = 0.1;
+    localparam int  LEVELS       = 171;
     localparam real CYCLE_NS     = 250.0;
     localparam int  QUIET_CYCLES = 16;
     localparam real LIMIT_NS     = 400.0e3;

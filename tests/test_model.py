@@ -12,6 +12,7 @@ CASES = "tests/cases"
 TABLE = f"{CASES}/model_table.csv"
 THRESHOLDS = f"{CASES}/model_thresholds.csv"
 LEVELS = pdr.expected_levels()
+STEP = pdr.STEP_DB
 
 
 def run_pdr(folder, *args):
@@ -55,27 +56,36 @@ def test_pce_of_a_known_point():
     assert pdr.pce_pct(1.0, -13.0) == pytest.approx(19.953, rel=1e-4)
 
 
+def level(dbm):
+    return int(np.flatnonzero(np.isclose(LEVELS, dbm))[0])
+
+
+def test_sweep_steps_finer_than_a_narrow_dip():
+    assert STEP == pytest.approx(0.1)
+    assert len(LEVELS) == 171 and LEVELS[0] == -20.0 and LEVELS[-1] == -3.0
+
+
 def test_span_interpolates_both_crossings():
     pce = step_pce(15.0, 25.0, -15.0, -7.0)
-    assert pdr.widest_span(LEVELS, pce) == pytest.approx((-6.75) - (-15.25))
+    assert pdr.widest_span(LEVELS, pce) == pytest.approx((-7.0 + STEP / 2) - (-15.0 - STEP / 2))
 
 
 def test_span_uneven_crossings_keep_their_sides():
     pce = step_pce(10.0, 30.0, -15.0, -7.0)
-    pce[LEVELS == -15.5] = 18.0
-    pce[LEVELS == -6.5] = 12.0
-    # 20% lies a sixth of a step above -15.5 and ten eighteenths of one above -7
-    assert pdr.widest_span(LEVELS, pce) == pytest.approx((-7.0 + 0.5 * 10 / 18) - (-15.5 + 0.5 / 6))
+    pce[level(-15.0 - STEP)] = 18.0
+    pce[level(-7.0 + STEP)] = 12.0
+    # 20% lies a sixth of a step above the level under -15 and ten eighteenths of one above -7
+    assert pdr.widest_span(LEVELS, pce) == pytest.approx((-7.0 + STEP * 10 / 18) - (-15.0 - STEP + STEP / 6))
 
 
 def test_span_stops_at_the_sweep_ends():
     assert pdr.widest_span(LEVELS, np.full(len(LEVELS), 25.0)) == pytest.approx(17.0)
-    assert pdr.widest_span(LEVELS, step_pce(10.0, 30.0, -10.0, -3.0)) == pytest.approx(-3.0 - (-10.25))
+    assert pdr.widest_span(LEVELS, step_pce(10.0, 30.0, -10.0, -3.0)) == pytest.approx(-3.0 - (-10.0 - STEP / 2))
 
 
 def test_span_takes_the_widest_run_and_none_gives_zero():
     pce = step_pce(10.0, 30.0, -19.0, -18.0) + step_pce(0.0, 20.0, -12.0, -5.0)
-    assert pdr.widest_span(LEVELS, pce) == pytest.approx(-4.75 - (-12.25))
+    assert pdr.widest_span(LEVELS, pce) == pytest.approx((-5.0 + STEP / 2) - (-12.0 - STEP / 2))
     assert pdr.widest_span(LEVELS, np.full(len(LEVELS), 19.9)) == 0.0
 
 
@@ -85,19 +95,20 @@ def test_worse_direction_in_either_order(swap):
     narrow = step_pce(10.0, 30.0, -12.0, -4.0)
     up, down = (narrow, wide) if swap else (wide, narrow)
     figures = pdr.sweep_figures(records_from(up, down))
-    assert figures["pdr_up_db"] == pytest.approx(8.5 if swap else 12.5)
-    assert figures["pdr_down_db"] == pytest.approx(12.5 if swap else 8.5)
-    assert figures["pdr_db"] == pytest.approx(8.5)
+    assert figures["pdr_up_db"] == pytest.approx(8.0 + STEP if swap else 12.0 + STEP)
+    assert figures["pdr_down_db"] == pytest.approx(12.0 + STEP if swap else 8.0 + STEP)
+    assert figures["pdr_db"] == pytest.approx(8.0 + STEP)
 
 
 def test_unsettled_level_counts_under_the_floor():
     records = records_from(step_pce(10.0, 30.0, -16.0, -4.0), step_pce(10.0, 30.0, -16.0, -4.0))
-    level, count, vout, _, hold = records["up"][16]
-    assert level == -12.0
-    records["up"][16] = (level, count, vout, False, hold)
+    at, count, vout, _, hold = records["up"][level(-12.0)]
+    assert at == -12.0
+    records["up"][level(-12.0)] = (at, count, vout, False, hold)
     figures = pdr.sweep_figures(records)
-    assert figures["pdr_up_db"] == pytest.approx(-3.75 - (-12.0 + 0.5 * 20 / 30))
-    assert figures["pdr_down_db"] == pytest.approx(12.5)
+    # the span above the unsettled level is the wider one
+    assert figures["pdr_up_db"] == pytest.approx((-4.0 + STEP / 2) - (-12.0 + STEP * 20 / 30))
+    assert figures["pdr_down_db"] == pytest.approx(12.0 + STEP)
 
 
 def sweep_lines():
@@ -108,7 +119,7 @@ def sweep_lines():
 
 def test_parse_accepts_a_whole_run():
     records = pdr.parse_run(sweep_lines())
-    assert len(records["up"]) == len(records["down"]) == 35
+    assert len(records["up"]) == len(records["down"]) == len(LEVELS)
     assert records["rest"][0][2] == 1.1
 
 
@@ -157,14 +168,14 @@ def test_known_span_through_the_model(tmp_path):
     assert good.max() - good.min() == pytest.approx(9.79, abs=0.01)
 
     figures = figures_of(run_pdr(tmp_path, "--table", f"{CASES}/model_span_table.csv", "--thresholds", THRESHOLDS))
-    assert figures["pdr_up_db"] == pytest.approx(good.max() - good.min(), abs=0.5)
-    assert figures["pdr_down_db"] == pytest.approx(good.max() - good.min(), abs=0.5)
+    assert figures["pdr_up_db"] == pytest.approx(good.max() - good.min(), abs=STEP + 0.02)
+    assert figures["pdr_down_db"] == pytest.approx(good.max() - good.min(), abs=STEP + 0.02)
     assert figures["unsettled_levels"] == 0
 
 
 def test_harvester_sweep_counts_and_clamp(harvester):
     _, sweep = harvester
-    assert len(sweep) == 70
+    assert len(sweep) == 2 * len(LEVELS)
     by_level = {(row["direction"], float(row["pin_dbm"])): row for row in sweep}
     # count 1 below U1 on the way up, count 2 held down to D2 on the way down
     assert by_level[("up", -14.0)]["count"] == "1"
@@ -176,11 +187,33 @@ def test_harvester_sweep_counts_and_clamp(harvester):
         assert float(by_level[(direction, -3.0)]["vout_v"]) == pytest.approx(3.35, abs=1e-4)
 
 
+def continuous_spans(table, thresholds):
+    """Widest 20% spans rising and falling on a 1 mdB grid, each count held until its table meets its threshold."""
+    fine = np.arange(-20.0, -3.0 + 1e-9, 0.001)
+    out = {count: np.interp(fine, [p for p, _, _ in table[count]], [v for _, v, _ in table[count]]) for count in (1, 2, 3)}
+    out[3] = np.minimum(out[3], thresholds["u3"][0])
+    add1 = fine[np.argmax(out[1] >= thresholds["u1"][0])]
+    add2 = fine[np.argmax(out[2] >= thresholds["u2"][0])]
+    drop3 = fine[::-1][np.argmax(out[3][::-1] < thresholds["d3"][0])]
+    drop2 = fine[::-1][np.argmax(out[2][::-1] < thresholds["d2"][0])]
+    rising = np.where(fine < add1, out[1], np.where(fine < add2, out[2], out[3]))
+    falling = np.where(fine > drop3, out[3], np.where(fine > drop2, out[2], out[1]))
+    spans = []
+    for vout in (rising, falling):
+        good = np.flatnonzero(pdr.pce_pct(vout, fine) >= 20.0)
+        runs = np.split(good, np.flatnonzero(np.diff(good) > 1) + 1)
+        spans.append(max(fine[run[-1]] - fine[run[0]] for run in runs))
+    return spans
+
+
 def test_harvester_figures(harvester):
     figures, _ = harvester
-    # the rising input stays on count 1 up to U1, so it is the worse direction
-    assert figures["pdr_up_db"] == pytest.approx(10.05, abs=0.1)
-    assert figures["pdr_down_db"] == pytest.approx(11.28, abs=0.1)
+    # the rising input stays on count 1 up to U1, so it is the worse direction; the sweep meets each
+    # hand-over up to one step late, so its spans lie within a step under the continuous ones
+    rising, falling = continuous_spans(read_table(TABLE), read_thresholds(THRESHOLDS))
+    assert rising == pytest.approx(10.27, abs=0.005) and falling == pytest.approx(11.28, abs=0.005)
+    assert rising - STEP - 0.02 <= figures["pdr_up_db"] <= rising + 0.02
+    assert falling - STEP - 0.02 <= figures["pdr_down_db"] <= falling + 0.02
     assert figures["pdr_db"] == figures["pdr_up_db"]
     # from rest: count 3 falls under D3, and count 2 settles on its table's 1.15 V
     assert figures["vout_m12_v"] == pytest.approx(1.15, rel=2e-3)
