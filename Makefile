@@ -119,6 +119,7 @@ crossings: rtl layout
 	$(CORE_CROSS) core --corner slow_cold_bcs,fast_hot_wcs --at count=3 --at pin_dbm=-8,-3
 	$(CORE_CROSS) core --corner slow_cold_bcs,fast_hot_wcs --at count=2 --at pin_dbm=-13
 	$(WHOLE_CROSS) from_below --corner fast_hot_low --at pin_dbm=-11.0,-10.15 --at t_end=20u
+	$(WHOLE_CROSS) pce --corner fast_hot_low --at pin_dbm=-3
 	$(WHOLE_CROSS) model --corner fast_hot_low
 
 # per-count tables, the model's pdr and the closed loop at -12 dbm, at every corner

@@ -12,7 +12,7 @@ vout3 drive3 0 dc 2.345 pwl(0 2.345 1u 2.345 1.005u 3.5)
 rout3 drive3 out3 1k
 vout4 drive4 0 dc 0.75 pwl(0 0.75 1u 0.75 1.005u 0.475)
 rout4 drive4 out4 1k
-vout5 drive5 0 dc 1.665 pwl(0 1.665 1u 1.665 1.005u 1.0545)
+vout5 drive5 0 dc 1.515 pwl(0 1.515 1u 1.515 1.005u 0.9595)
 rout5 drive5 out5 1k
 
 * select levels through standard cells
@@ -78,10 +78,10 @@ let fin = v(dn4)[10]
 set fin_4 = "$&fin"
 let err = 100*(v(dn4)[10]/v(out4)[10]*0.5/0.3 - 1)
 set err_d2 = "$&err"
-dc vout5 1.665 1.0545 -0.06105
+dc vout5 1.515 0.9595 -0.05555
 let fin = v(dn5)[10]
 set fin_5 = "$&fin"
-let err = 100*(v(dn5)[10]/v(out5)[10]*1.11/0.3 - 1)
+let err = 100*(v(dn5)[10]/v(out5)[10]*1.01/0.3 - 1)
 set err_d3 = "$&err"
 
 * step response

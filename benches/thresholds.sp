@@ -20,7 +20,7 @@ vu1 ru1 0 pwl(0 {0.5 * (1 - span)} {ramp} {0.5 * (1 + span)} {2 * ramp} {0.5 * (
 vu2 ru2 0 pwl(0 {1.29 * (1 - span)} {ramp} {1.29 * (1 + span)} {2 * ramp} {1.29 * (1 - span)})
 vu3 ru3 0 pwl(0 {3.35 * (1 - span)} {ramp} {3.35 * (1 + span)} {2 * ramp} {3.35 * (1 - span)})
 vd2 rd2 0 pwl(0 {0.5 * (1 + span)} {ramp} {0.5 * (1 - span)} {2 * ramp} {0.5 * (1 + span)})
-vd3 rd3 0 pwl(0 {1.11 * (1 + span)} {ramp} {1.11 * (1 - span)} {2 * ramp} {1.11 * (1 + span)})
+vd3 rd3 0 pwl(0 {1.01 * (1 + span)} {ramp} {1.01 * (1 - span)} {2 * ramp} {1.01 * (1 + span)})
 rou1 ru1 out_u1 1k
 rou2 ru2 out_u2 1k
 rou3 ru3 out_u3 1k

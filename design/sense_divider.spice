@@ -7,11 +7,12 @@
 * and under its level where count 1 trips (0.58 V or more), so neither hand-over undoes the other
 * U2 at 1.29 V: with ff devices at 85 C on the 1.08 V rail count 2 falls under 20% above -10.3 dBm (1.37 V), so it
 * hands over to count 3 near -10.9 dBm there, three sigma of comparator offset inside the 20% span
-* D3 at 1.11 V on its own tap: at slow_cold count 2 gives about as much as count 3 near -13 dBm, so D3 sits 0.2 V under
-* U2, where each hand-over there leaves the other count 0.1 V from the threshold that would undo it,
+* D3 at 1.01 V on its own tap: after an addition at U2 the hold shunt leaves the output near 0.75 V at slow_cold, and
+* count 3 must climb back over D3 before the wait after the change ends, so D3 lies under count 3's output 0.7 us
+* after the addition; count 3 falls under it at -14 dBm or lower, where count 2 lies 0.18 V or more under U2,
 * and both counts give 20% and 1.0 V or more inside the window, -13 dBm included
 .param ru1={0.3/0.5}
-.param rd3={0.3/1.11}
+.param rd3={0.3/1.01}
 .param ru2={0.3/1.29}
 .param ru3={0.3/3.326}
 
@@ -50,19 +51,19 @@ xr2 u2 u3 vss rhigh w=0.5u l={r2*weff/rsh} b=0
 xc2 u2 u3 cap_cmim w={a2} l={a2}
 * 6.5 pF: tau over r2 plus the substrate charge below
 xr3 d3 u2 vss rhigh w=0.5u l={r3*weff/rsh} b=0
-* 0.83 Mohm: d3 tap at 0.3 / 1.11 of out
+* 1.42 Mohm: d3 tap at 0.3 / 1.01 of out
 xc3a d3 u2 cap_cmim w={a3} l={a3}
-* 6.2 pF: a quarter of tau over r3 plus the substrate charge below
+* 3.6 pF: a quarter of tau over r3 plus the substrate charge below
 xc3b d3 u2 cap_cmim w={a3} l={a3}
-* 6.2 pF: second quarter
+* 3.6 pF: second quarter
 xc3c d3 u2 cap_cmim w={a3} l={a3}
-* 6.2 pF: third quarter
+* 3.6 pF: third quarter
 xc3d d3 u2 cap_cmim w={a3} l={a3}
-* 6.2 pF: last quarter
+* 3.6 pF: last quarter
 xr4 u1 d3 vss rhigh w=0.5u l={r4*weff/rsh} b=0
-* 7.25 Mohm: u1 and d2 tap at 0.3 / 0.5 of out
+* 6.67 Mohm: u1 and d2 tap at 0.3 / 0.5 of out
 xc4 u1 d3 cap_cmim w={a4} l={a4}
-* 2.95 pF: tau over r4 plus the substrate charge below
+* 3.2 pF: tau over r4 plus the substrate charge below
 xr5 out u1 vss rhigh w=0.5u l={r5*weff/rsh} b=0
 * 8.8 Mohm: brings the string to 22 Mohm, 0.45% of the load current
 xc5 out u1 cap_cmim w={a5} l={a5}
@@ -84,7 +85,7 @@ xrail2 rail sel_up1 any rail sg13_lv_pmos w=0.3u l=0.13u as=0.14p ad=0.14p ps=1.
 * up multiplexer
 * thick-oxide switches throughout, because a thin-oxide switch held on leaks about 1 nA of gate current into its tap at 85 C, 1.5% of the U1 ratio
 * u1 reaches 2.1 V at 3.5 V out, so both of its switches sit behind one thick-oxide cascode; its gate is at the rail on
-* counts 1 and 2, where a selected switch pulls u1_low to the comparator's input, and on the d3 tap (a quarter of out) at
+* counts 1 and 2, where a selected switch pulls u1_low to the comparator's input, and on the d3 tap (0.3 of out) at
 * count 3, where the keepers hold u1_low at the rail: off whichever side is higher, with 1.2 V or less across any pair
 xgu1 u1 gate_u1 u1_low vss sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * 2u/0.45u thick oxide: as wide as the switches behind it
