@@ -115,6 +115,11 @@ Each whole-circuit bench runs only as long as its measurement needs. The storage
      - 4 us
      - Precharged near its settled output at count 3; a 2 us record holds one time constant and the microsecond of averages
 
+Whole-circuit runs outside CI
+-----------------------------
+
+``from_below`` settles count 1 at -18 dBm (reset, two removals by 6.2 us at slow_cold and the 16-cycle hold, with the step at 8 us) and then holds the new level for 12 us at the crossing rows, four count-2 time constants, or 16 us at -13 dBm, where a slow_cold addition and its recovery must also fit. On the 8-core machine with 10 to 20 runs sharing it, a 20 us run took about 60 minutes of wall time and a 24 us run about 65 minutes (``benches/whole_crossings.toml`` at fast_hot_low and ``benches/whole.toml`` at fast_hot, commit b35f129), and a 20 us run with six others about 49 minutes (fast_hot_low on a21594f). The crossing's ``pce`` run holds 5 us, as in CI.
+
 Layout checks
 -------------
 
@@ -201,23 +206,25 @@ The model bench (``benches/model.py``) runs the per-count tables of the extracte
 
    * - Part
      - Simulated time
-     - CPU time at tt / slow_cold / fast_hot (``make model`` runs of commit c754d21, six to nine runs sharing the machine)
-   * - 15 table points, core alone with the kit cells that hold the count
-     - 18 us for one run of each point, plus reruns
-     - 1646 / 3114 / 2019 s
+     - CPU time at tt / slow_cold / fast_hot / fast_hot_low (``make model`` runs and the crossing's model bench on commit b35f129, 10 to 20 runs sharing the 8-core machine)
+   * - 20 table points, core alone with the kit cells that hold the count
+     - 25 us for one run of each point, plus reruns
+     - 4063 / 4543 / 3998 / 4023 s
    * - closed loop at -12 dBm from rest, whole circuit
-     - 8 us in these runs, 7 us now
-     - 1258 / 1237 / 1211 s
+     - 7 us
+     - 1782 / 1825 / 1811 / 1648 s
    * - thresholds, divider and comparators, 160 us ramps
      - 160 us of a block bench
-     - 88 / 73 / 91 s
-   * - model sweep up and down, 0.5 dB steps, Icarus
-     - about 3.5 ms of model time
-     - 1 to 2 s
+     - 91 / 104 / 103 / 40 s
+   * - model sweep up and down, 0.1 dB steps, Icarus
+     - about 15 ms of model time
+     - 5 / 5 / 6 / 7 s
 
-The core alone with its count-holding cells costs about 120 CPU s per simulated microsecond, against about 165 s for the whole circuit, because the 58 transistors of the kit cells that hold the count come close to the core's own 80. Pulse sources in their place read 5% low (design notes). The tables therefore take 27 to 52 CPU minutes a corner, against the 20 aimed at, most of it in reruns of points at low power, where the inner nodes drift slowly. The model's sweep replaces about 35 whole-circuit levels in each direction, each of which would need about 7 us from rest (about 20 CPU minutes each), so one model sweep of 2 s stands for roughly 23 CPU hours of transistor runs.
+These runs shared the machine with up to ten other simulations, which roughly doubles the CPU time of each against the earlier ``make model`` runs of c754d21 (15 points, 1646 to 3114 s of tables a corner with six to nine runs sharing it). On 8 cores the crossing's model bench took about 31 minutes of wall time and the three corners' model benches, run together, about 54 minutes, with up to five whole-circuit ``from_below`` runs beside them.
 
-The whole model bench costs about 50 to 75 CPU minutes a corner, and with its three corners (and the planted core fault's three reruns) CI would pass its 120-minute limit on this machine, where CI already took 104 minutes without it (CI run of 9fd3c91, 6242 s). It is therefore run by ``make model`` from ``benches/whole.toml`` and not by CI, and the rows that it prints stay in the pending list.
+The core alone with its count-holding cells costs about 120 CPU s per simulated microsecond, against about 165 s for the whole circuit, because the 58 transistors of the kit cells that hold the count come close to the core's own 80. Pulse sources in their place read 5% low (design notes). The tables therefore take 27 to 76 CPU minutes a corner, depending on the load, against the 20 aimed at, most of it in reruns of points at low power, where the inner nodes drift slowly. The model's sweep replaces 171 whole-circuit levels in each direction, each of which would need about 7 us from rest (about 20 CPU minutes each), so one model sweep of about 6 s stands for roughly 110 CPU hours of transistor runs.
+
+The whole model bench costs about 50 to 110 CPU minutes a corner, and with its three corners (and the planted core fault's three reruns) CI would pass its 120-minute limit on this machine, where CI already took 104 minutes without it (CI run of 9fd3c91, 6242 s). It is therefore run by ``make model`` from ``benches/whole.toml`` and not by CI, and the rows that it prints stay in the pending list.
 
 Controller flow and logic bench
 -------------------------------

@@ -50,10 +50,16 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
      - works
    * - sense divider (``divider_step``)
      - tap lag, worst ratio error
-     - 0.009 us, -0.12%
-     - 0.019 us, 0.01%
-     - 0.008 us, -0.20%
-     - works, inside 0.1 us
+     - 0.009 us, 1.30%
+     - 0.015 us, -0.05%
+     - 0.092 us, 2.53%
+     - works, inside 0.1 us; the worst error is the D3 tap's leakage at 85 C
+   * - divider and comparators (``thresholds``)
+     - U2 and D3 trip points
+     - 1.296, 0.994 V
+     - 1.304, 0.998 V
+     - 1.295, 0.983 V
+     - works, within 2% of 1.30 and 1.0 V
    * - stage switches (``switch_release``)
      - NMOS and PMOS assist drive, bypass drive
      - 0.85, 0.74, 0.84 V
@@ -73,7 +79,36 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
      - as expected, 0, 0
      - works
 
-No block stopped working or missed its aim at these corners, so none of them became a row of the project's configuration. The reset's ready time at slow_cold_bcs (2.92 us) lies between those of typical and slow_cold. The 20 us clock-loss behaviour of the bypass is the same fault that the pending list already holds.
+The divider and comparator rows were run on commit 5597144 and the others before U2 and D3 moved. No block stopped working at these corners. The reset's ready time at slow_cold_bcs (2.92 us) lies between those of typical and slow_cold. The 20 us clock-loss behaviour of the bypass is the same fault that the pending list already holds.
+
+The whole circuit on the low rail
+---------------------------------
+
+The whole harvester (extracted core, the other blocks from their schematics, the controller in d_cosim) and the model bench were run at fast_hot_low from ``benches/whole_crossings.toml``, which holds two rows of its own: PCE of at least 20% with the input stepped from -18 dBm to a level near U2 (``from_below``), and a model PDR of at least 10 dB on the per-count tables of the core at this crossing. With U2 at 1.39 V count 2 was kept there after its PCE had fallen under 20% (design notes, "Count 2 under 20% below U2 on the low rail"), so U2 is placed from tables that include this crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - U2 at 1.39 V (circuit of a21594f)
+     - U2 at 1.30 V
+   * - -10.15 dBm, input from -18 dBm
+     - count 2, 1.380 V, 19.70%
+     - count 3, 1.920 V, 38.17%
+   * - -11.0 dBm, input from -18 dBm
+     - not run
+     - count 2, 1.290 V, 20.96%
+   * - model PDR, rising and falling
+     - 7.2 and 11.9 dB
+     - 10.91 and 12.01 dB
+   * - -13 dBm on the tables, count 2 and count 3
+     - 1.06 and 1.37 V
+     - 1.06 and 1.37 V
+   * - -3 dBm, PCE of the whole circuit
+     - not run
+     - 20.18% (3.181 V, count 3)
+
+The whole-circuit runs at U2 of 1.30 V are on commit b35f129, whose D3 (1.10 V) does not act in them. The model figures at 1.30 V come from ``model/pdr.py`` at 0.1 dB steps on the tables of that commit's crossing run, with the trip points of 5597144; those at 1.39 V from the tables and trip points of the crossing run on the circuit of a21594f. Count 2 at -16 dBm was refused in the later table run, so its falling figure interpolates count 2 between -18 and -14 dBm. The expected counts at -18, -13, -8 and -3 dBm are 1, 2, 3 and 3 with a rising input and 1, 3, 3 and 3 with a falling one, as at the sign-off corners. PCE at -3 dBm is 20.27% on the table and 20.18% on the whole circuit (``pce``, a third row of that configuration, commit 5597144). The other crossings on the 1.08 V rail (tt at -40 and 85 C, ss at 85 C, ff at -40 C) were not run.
 
 The drawn core
 --------------

@@ -149,14 +149,14 @@ While reset is asserted the count is 3, the state with the lowest voltage a stag
      -
    * - 2
      - 1, 2
-     - U2, 1.39 V
+     - U2, 1.30 V
      - D2, 0.50 V
    * - 3
      - 1, 2, 3
      - U3, 3.35 V (overvoltage limit)
-     - D3, 1.19 V
+     - D3, 1.10 V
 
-U1 and D2 share one tap of the divider, and U2, D3 and U3 have a tap each. The thresholds are trip points at typical on the schematic (``thresholds``, one sample, commit aed7764). They were placed from the per-count tables so that each hand-over serves a rising and a falling input (design notes, "Thresholds placed from the tables"). Their spread is given under "Error budget".
+U1 and D2 share one tap of the divider, and U2, D3 and U3 have a tap each. The thresholds are trip points at typical on the schematic (``thresholds``, one sample, commit 5597144). They were placed from the per-count tables of the three sign-off corners and of the crossing of ff devices, 85 C and the 1.08 V rail, so that each hand-over serves a rising and a falling input (design notes, "Thresholds placed from the tables"). Their spread is given under "Error budget".
 
 Sources of the figures
 ----------------------
@@ -171,7 +171,7 @@ Each figure names its run and whether it comes from the model, the schematic or 
    * - CI run of 0eff0a9
      - ``.ci/run`` (``signoff run`` on the harvester and rectifier-core configurations) on a clean clone of commit 0eff0a9 (2026-12-25), 30 mismatch samples for the offset; harvester SIGNOFF OPEN, rectifier core SIGNOFF PASS
    * - crossing runs
-     - each block's shortest bench at fast_hot_low, slow_cold_bcs and fast_hot_wcs (``make crossings``), recorded on the page "Crossings of the specified ranges"
+     - each block's shortest bench at fast_hot_low, slow_cold_bcs and fast_hot_wcs, and the whole circuit and the model bench at fast_hot_low (``make crossings``), recorded on the page "Crossings of the specified ranges"
    * - recorded block runs
      - block and whole-circuit benches of ``make recorded``, recorded in the design review and the design notes with their commits
    * - flow report
@@ -180,7 +180,7 @@ Each figure names its run and whether it comes from the model, the schematic or 
 Results
 -------
 
-The table is the results table of the README, with the runs that its last column names: the clean-clone CI run of 0eff0a9 for the transistor rows and the model's rows from ``model/pdr.py`` on the tables and thresholds named there. It holds the same rows and figures as the README's table.
+The table is the results table of the README, with the runs that its last column names: the clean-clone CI run of 0eff0a9 for the transistor rows and the model's rows from ``model/pdr.py`` on the tables and thresholds named there. It holds the same rows and figures as the README's table. The CI run of 0eff0a9 had U2 at 1.39 V and D3 at 1.19 V, and the transistor rows were not rerun outside CI with the present 1.30 and 1.0 V.
 
 .. list-table::
    :header-rows: 1
@@ -235,10 +235,10 @@ The table is the results table of the README, with the runs that its last column
      - extracted core, other blocks schematic; CI run of 0eff0a9
    * - pdr
      - at least 10 dB
-     - 11.10
+     - 11.02
      - met by the model, not in CI
      - fast_hot, rising input
-     - model on tables of the extracted core; ``model/pdr.py`` on the tables of ``make model`` runs of c754d21 with points added at aed7764 (count 3 at -16 dBm at fast_hot added on 52b9dd4, figure unchanged) and the ``thresholds`` bench of 5f23bfd
+     - model on tables of the extracted core; ``model/pdr.py`` on the tables of the ``make model`` runs of b35f129 and the ``thresholds`` bench of 5597144
    * - stress
      - at most 1.32 V
      - 2.109
@@ -271,10 +271,10 @@ The table is the results table of the README, with the runs that its last column
      - schematic; CI run of 0eff0a9
    * - model_agreement
      - at most 8 %
-     - 1.77
+     - 1.88
      - met where measured, not in CI
-     - tt
-     - model from rest against the whole circuit from rest at -12 dBm, extracted core; ``model/pdr.py`` as for pdr, against the ``sensitivity`` deck at -12 dBm on aed7764
+     - slow_cold
+     - model from rest against the whole circuit from rest at -12 dBm, extracted core; the ``make model`` runs of b35f129
    * - logic_bench
      - at most 0 failures
      - 0
@@ -307,7 +307,7 @@ The table is the results table of the README, with the runs that its last column
      - routed controller; CI run of 0eff0a9
    * - pdr_stretch
      - at least 14 dB (stretch)
-     - 12.65
+     - 12.72
      - missed
      - tt, rising input
      - model on tables of the extracted core; as for pdr
@@ -329,7 +329,7 @@ The same run gives, at tt, slow_cold and fast_hot, a PCE of 38.68, 37.03 and 35.
 PCE against available power
 ---------------------------
 
-The plot shows the per-count PCE tables of the drawn core at 2 dB steps, the PCE at the count that the controller chooses in the model's sweep with the input rising from reset and falling again, and the 20% floor. The triangles mark where each count's table crosses its up and down thresholds. The plot and the table of expected counts below are written by ``doc/plots.py`` from the model bench's outputs (per-count tables of the extracted core, thresholds of the schematic divider and comparators, sweep of the model). The tables are those of the ``make model`` runs of commit c754d21 with the points added at commit aed7764 (design notes), the thresholds come from the ``thresholds`` bench at aed7764 and the sweep from ``model/pdr.py`` on those inputs; the whole model bench was not rerun on that commit.
+The plot shows the per-count PCE tables of the drawn core at 2 dB steps, the PCE at the count that the controller chooses in the model's sweep with the input rising from reset and falling again, and the 20% floor. The triangles mark where each count's table crosses its up and down thresholds. The plot and the table of expected counts below are written by ``doc/plots.py`` from the model bench's outputs (per-count tables of the extracted core, thresholds of the schematic divider and comparators, sweep of the model). The tables are those of the ``make model`` runs of commit b35f129, with count 2 at -18 dBm at slow_cold from the run of a21594f (design notes), the thresholds come from the ``thresholds`` bench on 5597144, and the sweep from ``model/pdr.py`` on those inputs at 0.1 dB steps.
 
 .. figure:: pce_vs_power.png
    :width: 100%
@@ -377,7 +377,7 @@ The expected count at each named level, with the input rising from reset and fal
      - 3
      - 3
 
-Each named level has one expected count at every corner in each direction. -13 dBm lies inside the hysteresis window between counts 2 and 3 at every corner, so a rising input holds count 2 there and a falling one count 3; both give 1.0 V or more (1.09 to 1.29 V at count 2 and 1.22 to 1.42 V at count 3 on the tables), which is what the review's finding 24 asked of a window that holds -13 dBm. The model's PDR is 12.65 and 13.22 dB at typical, 12.96 and 12.96 dB at slow_cold and 11.10 and 12.24 dB at fast_hot, rising and falling; a rising input loses up to 1 dB at fast_hot, where count 1 hands over at -14.1 dBm and count 2 would give 20% from -15.1 dBm. Each count is tabled past its hand-overs (count 1 from -20 to -10 dBm, count 2 from -18 to -8 dBm, count 3 from -16 to -3 dBm, its -16 dBm point added because at fast_hot count 3 still gives 1.205 V at -14 dBm, above D3; there it gives 0.80 V, 25.8%, and leaves the PDR unchanged, and at slow_cold it was refused, where count 3 hands over near -13.1 dBm); count 1 at -12 dBm and count 3 at -4 and -3 dBm at typical were refused by the settling rule. The model interpolates count 1 across -12 dBm; outside a count's table it keeps the end point's efficiency, so count 3 at typical runs on from -6 dBm until the model's U3 limit holds the output, which gives 22% at -3 dBm (the transistor ``pce`` bench gave 22.11% there in the CI run of 0eff0a9).
+Each named level has one expected count at every corner in each direction. -13 dBm lies inside the hysteresis window between counts 2 and 3 at every corner, so a rising input holds count 2 there and a falling one count 3. Both give 1.0 V or more (1.09 to 1.30 V at count 2 and 1.23 to 1.42 V at count 3 on the tables), which is what the review's finding 24 asked of a window that holds -13 dBm. At slow_cold count 2 lies only 6 mV under U2 at -13 dBm on the tables, so a rising input there can also end at count 3, as the whole circuit did (``from_below``, 1.205 V). The model's PDR is 12.72 and 13.23 dB at typical, 12.97 and 12.97 dB at slow_cold and 11.02 and 12.25 dB at fast_hot, rising and falling. A rising input loses up to 1 dB at fast_hot, where count 1 hands over at -14.0 dBm and count 2 would give 20% from -15.1 dBm. At the crossing of ff devices, 85 C and the 1.08 V rail it is 10.91 and 12.01 dB (crossings page). Each count is tabled past its hand-overs (count 1 from -20 to -10 dBm, count 2 from -18 to -8 dBm, count 3 from -16 to -3 dBm). The settling rule refused count 1 at -20 dBm at typical and at -18 dBm at fast_hot, and count 3 at -16 dBm at slow_cold, where count 3 hands over at -14.0 dBm. The model interpolates across a refused point, and outside a count's table it keeps the end point's efficiency. At -3 dBm the model's U3 limit holds the output at typical and slow_cold, which gives 22.4 and 22.5% (the transistor ``pce`` bench gave 22.11 and 22.42% there in the CI run of 0eff0a9).
 
 Error budget
 ------------
@@ -401,11 +401,11 @@ The sensitivity row asks for 1.0 V at -13 dBm at every corner. The terms below a
      - 0.875 V with ss devices and bcs capacitors, 1.246 V with ff devices and wcs capacitors
      - ``core`` alone at count 2, crossing runs, extracted layout
    * - Comparator offset and divider mismatch
-     - none on the output: -13 dBm lies inside the window between counts 2 and 3 at every corner, and both counts give 1.0 V or more there (1.09 to 1.29 V at count 2, 1.22 to 1.42 V at count 3, per-count tables). They move only the count chosen.
+     - none on the output: -13 dBm lies inside the window between counts 2 and 3 at every corner, and both counts give 1.0 V or more there (1.09 to 1.30 V at count 2, 1.23 to 1.42 V at count 3, per-count tables). They move only the count chosen.
      - no mismatch run of the sensitivity bench
    * - Count reached with a rising input
-     - count 2 with 1.262, 1.285 and 1.090 V at tt, slow_cold and fast_hot (count 1 with 0.566 V at fast_hot under the earlier thresholds)
-     - ``from_below`` at -13 dBm from count 1 at -18 dBm, ``signoff sim`` on commit aed7764, extracted core
+     - count 2 with 1.262 V at tt and 1.090 V at fast_hot, count 3 with 1.205 V at slow_cold (count 1 with 0.566 V at fast_hot under the earliest thresholds)
+     - ``from_below`` at -13 dBm from count 1 at -18 dBm, ``signoff sim`` on commit b35f129 (slow_cold on 5597144), extracted core
    * - Reference (vref)
      - no shift while count 2 holds
      - no run varied vref
@@ -434,17 +434,17 @@ Each threshold is vref divided by its tap ratio, so an offset at the comparator 
    * - U1
      - 0.504 V
      - 4.6 mV
-     - 5.9 mV (0.493 to 0.520 V)
+     - 5.9 mV (0.493 to 0.519 V)
      - 5.0 mV
    * - U2
-     - 1.390 V
-     - 12.8 mV
-     - 13.1 mV (1.368 to 1.416 V)
-     - 13.9 mV
+     - 1.299 V
+     - 12.0 mV
+     - 12.2 mV (1.279 to 1.324 V)
+     - 13.0 mV
    * - U3
      - 3.358 V
      - 31.0 mV
-     - 28.8 mV (3.292 to 3.408 V)
+     - 28.8 mV (3.292 to 3.407 V)
      - 33.5 mV
    * - D2
      - 0.496 V
@@ -452,18 +452,18 @@ Each threshold is vref divided by its tap ratio, so an offset at the comparator 
      - 3.8 mV (0.489 to 0.503 V)
      - 5.0 mV
    * - D3
-     - 1.190 V
-     - 11.0 mV
-     - 11.4 mV (1.164 to 1.215 V)
-     - 11.9 mV
+     - 1.002 V
+     - 9.2 mV
+     - 9.5 mV (0.980 to 1.022 V)
+     - 10.0 mV
 
-The means and the mismatch column come from 30 mismatch samples of the ``thresholds`` bench at tt, each threshold on its own divider and comparator (``signoff sim benches/recorded.toml thresholds --samples 30``, divider of commit 1f5657e, schematic; the divider of 5f23bfd differs in one PMOS whose leakage matters only at 85 C, and its single run at tt lies within 0.2 mV of the earlier one). The comparator column is arithmetic on the comparator's recorded offset sigma, not a run of its own; the combined sigma lies close to it, so the divider's own mismatch adds little. U3 must lie within 3.25 to 3.45 V at every corner so that no stage exceeds the stress limit at -3 dBm, and every sample lies inside that window. The hand-overs between counts keep 0.054 V or more between the other count's output and the nearest sample's threshold (design notes, "Thresholds placed from the tables").
+The means and the mismatch column come from 30 mismatch samples of the ``thresholds`` bench at tt, each threshold on its own divider and comparator (``signoff sim benches/recorded.toml thresholds --samples 30`` on commit 5597144, schematic). The comparator column is arithmetic on the comparator's recorded offset sigma, not a run of its own; the combined sigma lies close to it, so the divider's own mismatch adds little. U3 must lie within 3.25 to 3.45 V at every corner so that no stage exceeds the stress limit at -3 dBm, and every sample lies inside that window. On the settled tables the hand-overs between counts keep 0.054 V or more between the other count's output and the nearest sample's threshold (design notes, "Thresholds placed from the tables"). D3 lies a further 0.1 V lower for the dip that follows an addition (design notes, "Hunting after an addition at slow_cold").
 
 vref is supplied from outside the IP, and every run held it at exactly 0.3 V. No run varied it, so the reference column gives only the scaling.
 
-The spread of the thresholds between the three sign-off corners is 0.9% or less at every threshold. At fast_hot the off leakage of the short PMOS that sets the cascode gate reaches the D3 tap at count 3 and lowers D3 by about 1% and U3 by 0.3% (design notes).
+The spread of the thresholds between the three sign-off corners is 1.0% or less at every threshold. At 85 C the off leakage of the short PMOS that sets the cascode gate reaches the D3 tap at count 3 and lowers D3 by about 1% (2% with wcs resistors) and U3 by 0.4% (design notes).
 
-The trip and release of every threshold at the three corners, in output volts (``thresholds`` bench on the divider of commit 5f23bfd, one sample, schematic divider and comparators):
+The trip and release of every threshold in output volts at the three sign-off corners and at the crossings of the specified ranges (``thresholds`` bench on commit 5597144, one sample, schematic divider and comparators; ``signoff sim`` on ``benches/recorded.toml`` and, for the crossings, ``benches/crossings.toml``):
 
 .. list-table::
    :header-rows: 1
@@ -472,28 +472,46 @@ The trip and release of every threshold at the three corners, in output volts (`
      - tt
      - slow_cold
      - fast_hot
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
    * - U1 trip / release
      - 0.5041 / 0.4959 V
      - 0.5053 / 0.4945 V
      - 0.5024 / 0.4984 V
+     - 0.5024 / 0.4985 V
+     - 0.5056 / 0.4943 V
+     - 0.5021 / 0.4993 V
    * - U2 trip / release
-     - 1.3911 / 1.3688 V
-     - 1.3942 / 1.3652 V
-     - 1.3867 / 1.3753 V
+     - 1.3005 / 1.2795 V
+     - 1.3033 / 1.2762 V
+     - 1.2963 / 1.2856 V
+     - 1.2961 / 1.2859 V
+     - 1.3043 / 1.2754 V
+     - 1.2952 / 1.2881 V
    * - U3 trip / release
      - 3.3523 / 3.2991 V
      - 3.3599 / 3.2908 V
-     - 3.3305 / 3.3059 V
+     - 3.3404 / 3.3136 V
+     - 3.3400 / 3.3141 V
+     - 3.3624 / 3.2886 V
+     - 3.3366 / 3.3191 V
    * - D2 trip / release
      - 0.4958 / 0.5041 V
      - 0.4946 / 0.5054 V
      - 0.4977 / 0.5019 V
+     - 0.4977 / 0.5018 V
+     - 0.4943 / 0.5055 V
+     - 0.4981 / 0.5012 V
    * - D3 trip / release
-     - 1.1899 / 1.2093 V
-     - 1.1873 / 1.2126 V
-     - 1.1795 / 1.1892 V
+     - 1.0015 / 1.0179 V
+     - 0.9993 / 1.0206 V
+     - 0.9913 / 0.9995 V
+     - 0.9936 / 1.0016 V
+     - 0.9985 / 1.0211 V
+     - 0.9831 / 0.9889 V
 
-At the crossing corners the comparator's nominal offset is 0.01, -0.04 and 0.02 mV and its hysteresis 3.2, 7.3 and 3.0 mV, and the divider's worst tap ratio error was -0.12, 0.01 and -0.20% at fast_hot_low, slow_cold_bcs and fast_hot_wcs (``comparator`` and ``divider_step``, crossing runs of the divider before its thresholds were moved, schematic); the divider's crossing runs were not repeated with the new string.
+At the crossing corners the comparator's nominal offset is 0.01, -0.04 and 0.02 mV and its hysteresis 3.2, 7.3 and 3.0 mV at fast_hot_low, slow_cold_bcs and fast_hot_wcs (``comparator``, crossing runs, schematic). The divider's worst tap ratio error there is 1.30, -0.05 and 2.53%, each on the D3 tap (``divider_step``, crossing runs on commit 5597144, schematic).
 
 Control-rail current
 --------------------
@@ -597,11 +615,11 @@ The following are open, missed or not simulated:
 * The stress row is missed at every corner (2.109 V worst, slow_cold), and the clamp pair of stage 3's PMOS-assist pump forward-biases its junctions by up to 0.95 V.
 * At slow_cold and -3 dBm the clamp at U3 holds the output either within 15 mV of 3.35 V or in a relaxation cycle of 0.2 V, and a small change elsewhere in the circuit picks one or the other (pending item clamp-modes).
 * The control-rail current meets its limit only while the comparators rest. A clamping up comparator holds the controller's clock gate open, which would take the rail to about 4.8 uA.
-* PDR and the model's agreement with the transistors are met by the model but not judged in CI: the model bench takes about an hour of CPU a corner, and CI would pass its time limit with it. Their figures come from the runs named in the results table and the design notes, and the model bench was not rerun as a whole after the thresholds moved.
+* PDR and the model's agreement with the transistors are met by the model but not judged in CI: the model bench takes about an hour of CPU a corner, and CI would pass its time limit with it. Their figures come from the runs named in the results table and the design notes.
 * Noise of the clocked circuit was not simulated. ngspice has no periodic noise analysis and its devices are silent in transient, and no estimate from ``.noise`` was made, so comparator noise at the trip points is not in the threshold budget.
 * The specification names a dual-band version covering 2.45 GHz that can later reuse the controller. This IP has no 2.45 GHz mode, and nothing was designed or simulated at 2.45 GHz.
 * With RF present and the rail at 0 V, -3 dBm brings the output to 3.26 V at 20 us and stage 3's bypass NMOS sees 2.52 V gate to drain at 2.6 us (``rail_down``, recorded run at tt, schematic), so the state overstresses a device and needs a backstop. The rail ramp after the RF (``rail_ramp``), the other corners and other input levels were not run. With the clock stopped a bypass gate still holds 0.74 to 0.95 V above its source after 20 us (``switch_release``, crossing runs, schematic), and the case of a rail lost while a bypass stays half on was not simulated.
 * The sense divider, comparators, bias and reset are not drawn yet. They are simulated from their schematics with estimated wire loads, and every divider compensation capacitor is now an instance of 4,806 um2 or less, under the kit's 5,625 um2 a device.
 * At the crossings of passives against transistors the core alone misses twice: 0.875 V at -13 dBm (ss devices, bcs capacitors) and 19.2% at -3 dBm (ff devices, wcs capacitors), because one fixed trim cannot centre both counts (crossing runs, extracted layout).
 * The present core's schematic was not rerun beside its extraction at the three corners.
-* The stretch rows are not met. Sensitivity at -15 dBm reads 0.910 V at tt, and the model's PDR at tt is 12.65 dB with a rising input against 14 dB.
+* The stretch rows are not met. Sensitivity at -15 dBm reads 0.910 V at tt, and the model's PDR at tt is 12.72 dB with a rising input against 14 dB.

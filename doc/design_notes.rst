@@ -601,7 +601,7 @@ The tables then reached only the levels where the old thresholds made each count
 - At fast_hot count 2 falls under 20% above -9.7 dBm (1.654 V, 17.3%, at -8 dBm), and U2 at 1.51 V was reached only near -9.3 dBm, so a rising input crossed about 0.4 dB under 20%. On these tables the old thresholds give a rising PDR of 6.49 dB at fast_hot, not the 8.06 dB that the constant-PCE extension had given.
 - At slow_cold count 2 gives slightly more than count 3 near -12 dBm (1.471 against 1.460 V), so with D3 on the U2 tap the margin against a 2-3-2 cycle there was about 10 mV.
 
-The divider now has U1 and D2 on one tap at 0.5 V, U2 at 1.38 V and D3 at 1.2 V on its own tap (trip points at typical, ``thresholds``: U1 0.504, D2 0.496, U2 1.391, D3 1.190 V). At each hand-over the other count must not hand back, and the two counts must both give 20% or both fall short inside each window. On the tables (trip points of typical; levels interpolated in dB):
+The divider now has U1 and D2 on one tap at 0.5 V, U2 at 1.30 V and D3 at 1.0 V on its own tap (trip points at typical, ``thresholds``: U1 0.504, D2 0.496, U2 1.301, D3 1.002 V). At each hand-over the other count must not hand back, and the two counts must both give 20% or both fall short inside each window. The tables are those of the ``make model`` runs of commit b35f129 at the three sign-off corners and of the model bench of ``benches/whole_crossings.toml`` on the same commit at the crossing of ff devices, 85 C and the 1.08 V rail (fast_hot_low), with each corner's own trip points (levels interpolated in dB):
 
 .. list-table::
    :header-rows: 1
@@ -610,40 +610,48 @@ The divider now has U1 and D2 on one tap at 0.5 V, U2 at 1.38 V and D3 at 1.2 V 
      - typical
      - slow_cold
      - fast_hot
+     - fast_hot_low
    * - count 1 reaches U1 (0.5 V) at
-     - -15.8 dBm, count 2 there 0.764 V (22%)
-     - -16.6 dBm, count 2 there 0.577 V (15%)
-     - -14.1 dBm, count 2 there 0.954 V (23%)
+     - -15.8 dBm, count 2 there 0.775 V (23%)
+     - -16.6 dBm, count 2 there 0.586 V (16%)
+     - -14.0 dBm, count 2 there 0.960 V (23%)
+     - -14.0 dBm, count 2 there 0.941 V (22%)
    * - count 2 falls under D2 (0.5 V) at
-     - -17.3 dBm, count 1 there 0.334 V
-     - -17.0 dBm, count 1 there 0.439 V
-     - -17.1 dBm, count 1 there 0.303 V
-   * - count 2 reaches U2 (1.39 V) at
-     - -12.2 dBm, count 3 there 1.62 V
-     - -12.5 dBm, count 3 there 1.35 V
-     - -10.4 dBm (21.1%), count 3 there 1.96 V
-   * - count 3 falls under D3 (1.19 V) at
-     - -14.0 dBm, count 2 there 1.12 V (31%)
-     - -13.1 dBm, count 2 there 1.27 V (33%)
-     - -14.1 dBm (count 3 gives 1.205 V at -14 and 0.805 V at -16 dBm), count 2 there 0.95 V (23%)
+     - -17.3 dBm, count 1 there 0.329 V
+     - -17.0 dBm, count 1 there 0.434 V
+     - -17.1 dBm, count 1 there 0.305 V
+     - -17.1 dBm, count 1 there 0.305 V
+   * - count 2 reaches U2 (1.30 V) at
+     - -12.8 dBm (32.0%), count 3 there 1.48 V
+     - -13.0 dBm (33.6%), count 3 there 1.24 V
+     - -11.2 dBm (22.3%), count 3 there 1.79 V
+     - -11.0 dBm (21.0%), count 3 there 1.78 V
+   * - count 3 falls under D3 (1.0 V) at
+     - -14.9 dBm, count 2 there 0.95 V (28%)
+     - -14.0 dBm, count 2 there 1.13 V (32%)
+     - -15.1 dBm, count 2 there 0.80 V (21%)
+     - -14.9 dBm, count 2 there 0.81 V (20%)
    * - -13 dBm, count 2 and count 3
      - 1.27 and 1.42 V
-     - 1.29 and 1.22 V
+     - 1.30 and 1.23 V
      - 1.09 and 1.42 V
+     - 1.06 and 1.37 V
 
-Every hand-over leaves the other count at least 0.065 V from the threshold that would undo it (count 1 at slow_cold, 0.439 V against U1 where count 2 falls under D2), so no level makes the loop chatter. The 1-2 window lies where both counts fall short at typical and slow_cold; at fast_hot count 2 already gives 20% from -15.1 dBm while count 1 trips only at -14.1 dBm, because U1 cannot fall further without coming within reach of the count-2 output at slow_cold. A rising input therefore loses about 0.4 dB at typical and 1 dB at fast_hot against a falling one. -13 dBm lies inside the 2-3 window at every corner, and both counts give more than 1.0 V there.
+On the tables every hand-over leaves the other count at least 0.07 V from the threshold that would undo it (count 1 at slow_cold, 0.434 V against U1 where count 2 falls under D2), and the 2-3 hand-overs leave 0.17 V or more. The 1-2 window lies where both counts fall short at typical and slow_cold. At fast_hot and fast_hot_low count 2 already gives 20% from -15.1 and -14.6 dBm while count 1 trips only at -14.0 dBm, because U1 cannot fall further without coming within reach of the count-2 output at slow_cold, so a rising input loses up to 1 dB there against a falling one. Count 2 hands over to count 3 while it still gives 21% or more at every corner and at fast_hot_low, where it falls under 20% above -10.3 dBm. -13 dBm lies inside the 2-3 window at every corner, and both counts give more than 1.0 V there. At slow_cold count 2 lies only 6 mV under U2 at -13 dBm on the tables, so a rising input there can end at either count, and the whole circuit ends at count 3 (below).
 
-With the tables above and the new trip points the model gives a PDR rising and falling of 12.65 and 13.22 dB at typical, 12.96 and 12.96 dB at slow_cold and 11.10 and 12.24 dB at fast_hot (``model/pdr.py``, Icarus), against 10.27, 12.27 and 6.49 dB rising with the old thresholds on the same tables.
+D3 sits at 1.0 V rather than at the 1.10 V that the settled tables allow, because of the transient after an addition (note "Hunting after an addition at slow_cold"). Count 3 still gives 24% or more where it falls under D3, at every corner.
 
-On transistors (extracted core, commit aed7764, ``signoff sim``): an input that settles at count 1 at -18 dBm and steps to -13 dBm (``from_below``, 24 us) ends at count 2 with 1.262, 1.285 and 1.090 V at typical, slow_cold and fast_hot, where fast_hot stayed at count 1 with 0.566 V before. The ``function`` bench ends at counts 1, 3 and 1 at every corner with 15.5 to 16.5 settling cycles (14.5 to 15.5 before, the removals now wait for the lower D3 and D2) and no change in the last 16 cycles of any dwell; the last removal ends about 0.9 us before its dwell's hold begins. Its storage is now precharged at 0.4 V, under D2, in place of 0.55 V. From rest at -12 dBm the whole circuit settles at count 3 with 1.634, 1.437 and 1.633 V (``sensitivity`` deck at -12 dBm), within 1.8% of the model's 1.663, 1.460 and 1.640 V.
+With these tables and trip points the model gives a PDR rising and falling of 12.72 and 13.23 dB at typical, 12.97 and 12.97 dB at slow_cold, 11.02 and 12.25 dB at fast_hot and 10.91 and 12.01 dB at fast_hot_low (``model/pdr.py`` at 0.1 dB steps). In the slow_cold table count 2 at -18 dBm comes from the ``make model`` run of a21594f, because that run settled it and the run of b35f129 did not. At fast_hot_low count 2 at -16 dBm was refused, so the falling figure there interpolates count 2 between -18 and -14 dBm.
 
-Count 3's table first stopped at -14 dBm, where at fast_hot count 3 still gives 1.205 V, above D3, so the model's falling sweep ran count 3 past the table's end at the end point's efficiency. Count 3 is now tabled from -16 dBm (``measure/tables.py``). The point, run by its ``build`` on the model bench's header and extracted netlist of the ``make model`` runs of c754d21, gives 0.8045 V (25.8%) at fast_hot from a start near its settled split and 0.8008 V from the code's own first guess, 0.46% apart, and 0.758 V at typical; with it D3 falls at -14.1 dBm at fast_hot and the PDR there stays 11.10 and 12.24 dB (``model/pdr.py``). At slow_cold the point is refused: from either start stage 1's node still climbs at about 0.08 V per us at the end of the record, while the output has turned. Count 3 hands over near -13.1 dBm there, so neither sweep meets that level, and the whole model bench has not been rerun with the new level (pending item count3-table-edge).
+On transistors (extracted core, ``signoff sim``): an input that settles at count 1 at -18 dBm and steps to -13 dBm (``from_below``, 24 us) ends at count 2 with 1.262 V at typical (commit b35f129) and 1.090 V at fast_hot (commit b35f129, where D3 does not act), and at count 3 with 1.205 V at slow_cold (commit 5597144), where count 2 reaches U2 and the addition holds. At fast_hot_low an input stepped from -18 dBm ends at count 2 with 20.96% at -11.0 dBm and at count 3 with 38.17% at -10.15 dBm (rows of ``benches/whole_crossings.toml``, commit b35f129, where D3 does not act). From rest at -12 dBm the whole circuit settles at count 3 with 1.634, 1.437 and 1.633 V (closed loop of the ``make model`` runs of b35f129), within 1.9% of the model's 1.663, 1.464 and 1.640 V. The ``function`` bench with these thresholds runs in CI and was not run outside it.
 
-The shared tap sits at 0.6 of the output, so it reaches 2.1 V at 3.5 V out. Its one cascode first had its gate on the rail at every count, with two series keepers holding the switch side at the rail at count 3. Below about 2 V of output the tap then lay under the keepers, the cascode conducted backwards into the string, and the D3 tap read 15.8% high at fast_hot (``divider_step``). The cascode gate now goes to the rail on counts 1 and 2 and to the D3 tap, a quarter of the output, at count 3, so the cascode is off whichever side is higher and no pair sees more than 1.2 V. A minimum-length PMOS that puts the gate on the rail leaks into the D3 tap through the count-3 pass device at 85 C (1.4%, ``divider_step`` at fast_hot). At 0.15/2 um the error fell to 0.05%, but with the rail at 0 V at the start of a run nothing then tied the cascode gate, and in the clean-clone CI run of 1f5657e the ``pce`` bench's operating point failed at slow_cold and -3 dBm (timestep too small, no record). The gate PMOS is back at 0.3/0.13 um (commit 5f23bfd), with which that operating point solves; at fast_hot D3 then trips at 1.180 V and U3 at 3.331 V instead of 1.195 and 3.340 V (``thresholds``), which the hand-over margins above absorb. The short D3 segment needs 28.6 pF of compensation, drawn as four units of 4,762 um2; the U3 capacitor is split in two, so every divider capacitor is under the kit's 5,625 um2 a device. The divider has four transistors fewer (17 in place of 21).
+Count 3 is tabled from -16 dBm, because at fast_hot it still gives 1.205 V at -14 dBm. At slow_cold that point is refused: stage 1's node still climbs at the end of the record, while the output has turned. Count 3 falls under D3 at -14.0 dBm there, between tabled points, so neither sweep meets -16 dBm at that corner.
+
+The shared tap sits at 0.6 of the output, so it reaches 2.1 V at 3.5 V out. Its one cascode first had its gate on the rail at every count, with two series keepers holding the switch side at the rail at count 3. Below about 2 V of output the tap then lay under the keepers, the cascode conducted backwards into the string, and the D3 tap read 15.8% high at fast_hot (``divider_step``). The cascode gate now goes to the rail on counts 1 and 2 and to the D3 tap, 0.3 of the output, at count 3, so the cascode is off whichever side is higher and no pair sees more than 1.2 V. A minimum-length PMOS that puts the gate on the rail leaks into the D3 tap through the count-3 pass device at 85 C (1.4%, ``divider_step`` at fast_hot). At 0.15/2 um the error fell to 0.05%, but with the rail at 0 V at the start of a run nothing then tied the cascode gate, and in the clean-clone CI run of 1f5657e the ``pce`` bench's operating point failed at slow_cold and -3 dBm (timestep too small, no record). The gate PMOS is back at 0.3/0.13 um (commit 5f23bfd), with which that operating point solves; its leakage lowers D3 by about 1% at fast_hot and 2% with ff devices and wcs resistors (``thresholds``), which the hand-over margins above absorb. The D3 segment needs 14.5 pF of compensation, drawn as four units of 2,423 um2, and the U3 capacitor is split in two, so every divider capacitor is under the kit's 5,625 um2 a device (the largest is 4,297 um2). The divider has four transistors fewer (17 in place of 21).
 
 The node between the two series keepers has no path of its own while one keeper is off. In the clean-clone CI run of 1f5657e the fast_hot ``stress`` figure (1.726 V) came from the keeper on the U1 side at 3.13 us, the first removal from count 3: sel_dn2 rose under the rail-side keeper as it turned off and lifted the node from the rail to 1.71 V, while sel_up1 held the other keeper's gate at 0, and the keepers' supply node, fed only through its pass devices, fell to 0.99 V as it charged the cascode gate (whole circuit, extracted core, the first 5 us of the ``stress`` deck at fast_hot with the node voltages written out). A 31 fF MIM capacitor on the middle node and 51 fF on the keeper supply took that charge: the same 5 us gave 1.39 V on that keeper (1.47 V with 10 fF), and the trip points did not move (``thresholds`` and ``divider_step`` at typical). But in the clean-clone CI run of 873d1e9 the ``pce`` bench at slow_cold and -3 dBm, where the output regulates at U3, lost its settled record, so ``pce_m3`` had no figure there. A rerun of that deck with the comparator and divider nodes written out shows the clamp in its relaxation cycle, the one recorded under "Clamp that let go too late" at the crossing of ss devices with bcs capacitors: the up comparator trips at 3.351 V (tap 0.305 V) and lets go 0.36 us later at 3.145 V (tap 0.286 V), while the weak shunts drain the storage, so the output falls by 0.2 V about every 1.1 us, and the mean of the last 0.6 us moves by 0.32%. Without the two capacitors the same deck holds the output within 15 mV of 3.35 V (``pce`` on 5f23bfd, 22.42%). Neither capacitor is on the path of the U3 tap, the comparator or the shunts, so the clamp at slow_cold has two ways of holding U3, and a small change elsewhere picks one or the other (pending item clamp-modes). The capacitors were taken out again and that CI run was stopped; the keeper node stays as it was, and the fast_hot stress figure with it (pending row stress).
 
-``divider_step`` at slow_cold reads the string's DC ratio about 1% away from the ratio that its compensation capacitors hold for microseconds after a step (U1 0.89% and D3 1.34% in the old divider, D2 0.95% in the new one), so its lag figure there is 9 us, the length of the run. This was already so before the change, and the design review's 0.016 us for that bench is from an earlier divider. The trip points of the 160 us ``thresholds`` ramps lie within 1.1% of their targets at every corner.
+With U2 at 1.30 V and D3 at 1.0 V every tap of ``divider_step`` settles within 1% of its final value 0.008, 0.013 and 0.009 us after a step at typical, slow_cold and fast_hot, and within 0.092 us at the crossing of ff devices with wcs resistors, where the D3 tap's leakage error (2.5%) brings its DC ratio close to the 1% window (commit 5597144, schematic). The trip points of the 160 us ``thresholds`` ramps lie within 2% of their targets at every corner and crossing.
 
 Up request inside the wait
 --------------------------
@@ -870,3 +878,18 @@ Controller power over its share of the rail
 -------------------------------------------
 
 Through the kit's OpenROAD flow the controller first reported 3.98 uW at the typical library, 1.2 V and 4 MHz (3.32 uA), against its 1.5 uA share of the 4 uA rail. Its ten flip-flops took 2.15 uW from the clock alone and the clock tree with its output buffers 1.8 uW. Eight of the ten flip-flops now sit behind one clock gate (the kit's sg13g2_lgcp_1 in synthesis, the same latch and AND in behavioural code for Icarus), which opens only while a synchroniser holds a sample, during the wait after a change, while the dwell timer runs, or in the state outside the code. The two first synchroniser stages still see every edge. The tree is built with buf_1 and without insertion-delay balancing, and the flow no longer buffers the ports. The report now gives 1.379 uW (1.149 uA). The activity is that of comparators at rest (up and dn at 0.001 transitions a cycle). With a comparator firing every cycle, which the up comparator can do while the shunts clamp at -3 dBm, the gate stays open and the controller returns to about 3.9 uW, so the rail would then reach about 4.9 uA. That state was not simulated on the rail bench. With the gated controller in d_cosim the function bench at typical still ends at counts 1, 3 and 1 with 15.5 settling cycles and no late change, and the rail bench gives 2.776 uA (``signoff sim`` on commit c754d21, extracted core). The other corners were not rerun with it.
+
+Count 2 under 20% below U2 on the low rail
+------------------------------------------
+
+With U2 at 1.39 V, ff devices at 85 C on the 1.08 V rail (bcs passives) kept count 2 after its PCE had fallen under 20%. An input stepped from -18 to -10.15 dBm ended at count 2 with 1.380 V and 19.70% (``from_below`` of ``benches/whole_crossings.toml`` on the circuit of a21594f, extracted core). On that crossing's core tables count 2 gives 1.400 V (19.6%) at -10 dBm against 1.432 V (20.5%) at fast_hot, so it falls under 20% above -10.3 dBm while U2 was reached only near -10.1 dBm. The thresholds had been placed from the tables of the three sign-off corners alone, where count 2 keeps 20% up to U2. U2 was moved to 1.30 V from tables that include this crossing, and D3 with it ("Thresholds placed from the tables").
+
+Model sweep blind to a narrow dip
+---------------------------------
+
+The model's sweep first stepped by 0.5 dB. On the low-rail crossing's tables the dip of count 2 under 20% before U2 is only 0.2 dB wide, no sweep level fell inside it, and the model read 10.58 dB rising where the dip leaves 7.2 dB. The sweep now steps by 0.1 dB (171 levels each way, 3 to 7 s in Icarus). On the tables of the three sign-off corners with the thresholds of that time the finer sweep moved the rising PDR from 12.65, 12.97 and 11.10 dB to 12.72, 12.97 and 11.02 dB (``make model`` runs of a21594f, ``model/pdr.py``).
+
+Hunting after an addition at slow_cold
+--------------------------------------
+
+With U2 at 1.30 V and D3 at 1.10 V, an input stepped from -18 to -13 dBm at slow_cold cycled between counts 2 and 3 every 6 us (``from_below`` on commit b35f129, extracted core). Count 2 settled at 1.287 V, 16 mV under U2's ramp trip point, and the up comparator tripped at 1.288 V. The hold shunt then pulled the output to 0.73 V before stage 3 was in, and count 3, which settles at 1.23 V there, climbed back over D3 only 1.2 us after the addition. The removal counted samples from before that, so stage 3 went out again 2 us after it came in. The settled tables had given 0.12 V between count 3 and D3 there, but not this dip. D3 now sits at 1.0 V, which count 3 passes 0.7 us after the addition, inside the wait after the change. The same run on commit 5597144 adds stage 3 after the same dip to 0.72 V, passes 1.0 V about 0.7 us later and holds count 3 at 1.205 V to the end of its record. A hold shunt that lets go near U2 would remove the dip itself; it is not built (pending item both-directions).

@@ -19,7 +19,7 @@ First review
      - A bare 20 MOhm rhigh string has about 0.64 pF to substrate, so its tap lags the output by about 2 us (2.8 us at slow_cold). A -20 to -8 dBm step at count 1 then overshoots U1 far enough to overstress stage 1, and each removal gains about 8 cycles.
      - fatal
      - A cap_cmim across every divider segment in inverse ratio to its resistance, so each tap follows the output within 0.1 us.
-     - Divider step response (block bench ``divider_step``, schematic, commit aed7764 with the divider's final gate network): every tap within 1% of its final value 0.008 us after an output step at typical and 0.009 us at fast_hot. At slow_cold the string's DC ratio lies about 1% from the ratio that its capacitors hold after a step (0.95% on the U1 and D2 tap), so the bench's 1% window is left for the whole 9 us run; the earlier divider shows the same at slow_cold (0.89% on U1, 1.34% on D3), and the 0.016 us recorded here before came from an earlier string. The 160 us ``thresholds`` ramps put every trip point within 1.1% of its target at every corner. The ``stress`` and ``settling`` rows are in the results table of the README.
+     - Divider step response (block bench ``divider_step``, schematic, commit 5597144): every tap within 1% of its final value 0.008, 0.013 and 0.009 us after an output step at typical, slow_cold and fast_hot. The 160 us ``thresholds`` ramps put every trip point within 2% of its target at every corner and crossing. The ``stress`` and ``settling`` rows are in the results table of the README.
    * - 2
      - Parking a bypassed stage's inner nodes hangs its coupling capacitors across the RF input, so count 1 receives 6 to 9% of the available power and count 3 about 45%.
      - fatal
@@ -177,7 +177,7 @@ The schematic after the corners work was reviewed from its netlists, benches, me
      - At fast_hot an input rising through -13 dBm from count 1 stays at count 1 with 0.566 V, under U1, so PCE there is 6.4% and a rising input gives a PDR of about 8 dB. The ``sensitivity`` row starts from reset at count 3 and does not see it.
      - fatal
      - Thresholds placed from settled per-count tables at every corner, so that each hysteresis window lies where both counts give 20% or more, or both fall short, checked with the input rising and falling.
-     - Confirmed on the tables of the extracted core: count 1 gives at most 15% at any corner, and with U1 at 0.66 V a rising input kept it up to about -11 dBm at fast_hot. The tables, extended past every hand-over, also showed a gap under 20% between -9.7 and -9.3 dBm at fast_hot at count 2 and a count-2 output just above count 3's near -12 dBm at slow_cold. The thresholds are now U1 = D2 = 0.50 V on one tap, U2 1.39 V and D3 1.19 V on its own tap, placed and checked on the tables at every corner (design notes, "Thresholds placed from the tables"). Model: PDR 12.65 / 12.96 / 11.10 dB rising and 13.22 / 12.96 / 12.24 dB falling at typical, slow_cold and fast_hot (``model/pdr.py`` on the tables and the ``thresholds`` bench of commit aed7764), against 10.27 / 12.27 / 6.49 dB rising with the old thresholds on the same tables. Transistors, extracted core, commit aed7764: ``from_below`` at -13 dBm ends at count 2 with 1.262, 1.285 and 1.090 V (0.566 V at count 1 at fast_hot before), and ``function`` ends at counts 1, 3 and 1 at every corner with 15.5 to 16.5 settling cycles and no late change. At fast_hot a rising input still loses about 1 dB against a falling one, because U1 cannot fall under count 2's 20% point there without coming within reach of count 2's output at slow_cold (pending item both-directions).
+     - Confirmed on the tables of the extracted core: count 1 gives at most 15% at any corner, and with U1 at 0.66 V a rising input kept it up to about -11 dBm at fast_hot. The tables, extended past every hand-over, also showed a gap under 20% between -9.7 and -9.3 dBm at fast_hot at count 2 and a count-2 output just above count 3's near -12 dBm at slow_cold. The thresholds are now U1 = D2 = 0.50 V on one tap, U2 1.30 V and D3 1.0 V on its own tap, placed and checked on the tables at every corner and at the crossing of finding 33 (design notes, "Thresholds placed from the tables"). Model: PDR 12.72 / 12.97 / 11.02 dB rising and 13.23 / 12.97 / 12.25 dB falling at typical, slow_cold and fast_hot (``model/pdr.py`` on the tables of the ``make model`` runs of b35f129 and the ``thresholds`` bench of 5597144). Transistors, extracted core: ``from_below`` at -13 dBm ends at count 2 with 1.262 V at typical and 1.090 V at fast_hot (b35f129) and at count 3 with 1.205 V at slow_cold (5597144); 0.566 V at count 1 at fast_hot before. ``function`` ended at counts 1, 3 and 1 at every corner with U2 at 1.39 V (CI run of 0eff0a9) and runs in CI on the present thresholds. At fast_hot a rising input still loses about 1 dB against a falling one, because U1 cannot fall under count 2's 20% point there without coming within reach of count 2's output at slow_cold (pending item both-directions).
    * - 25
      - At -3 dBm with ff devices and wcs capacitors the core gave 17.3%, against 19.9% with bcs capacitors, about 0.1 point per fF of input capacitance, while the drawn wiring adds more than that.
      - serious
@@ -192,7 +192,7 @@ The schematic after the corners work was reviewed from its netlists, benches, me
      - The storage and divider capacitors were single MIM devices of up to 66,564 um2 against the kit's 5,625 um2 a device, and the IP held about 150,000 um2 of MIM.
      - serious
      - Storage built of 68 um units (4,624 um2), each its own instance, and reduced to what its job needs.
-     - DRC and LVS of the drawn core pass in ``rectifier_core``. The IP's MIM fell from 149,265 to 77,499 um2 with the new storage, and stands at 77,680 um2 with the divider of the final thresholds (design notes). The divider is not drawn yet; since its thresholds were placed from the tables its capacitors are instances of 4,806 um2 or less.
+     - DRC and LVS of the drawn core pass in ``rectifier_core``. The IP's MIM fell from 149,265 to 77,499 um2 with the new storage, and stands at about 68,100 um2 with the divider of the present thresholds (design notes). The divider is not drawn yet; its capacitors are instances of 4,297 um2 or less.
    * - 28
      - The controller state ``stage_on = 2'b10`` neither adds nor removes a stage and selects two taps at once.
      - minor
@@ -218,6 +218,11 @@ The schematic after the corners work was reviewed from its netlists, benches, me
      - fatal
      - Set-current shunts mirrored from a weak sink (about 15 uA at count 3) and a hold sink (about 0.4 mA, counts 1 and 2 only), released as soon as the sink stops.
      - ``pce`` at -3 dBm at that crossing (schematic, 10 us record): the output cycles between 3.20 and 3.41 V every 0.79 us, and PCE averaged over four cycles is 22.07%, settled within 0.02% (19.6% before). Typical is unchanged at 20.83% (3.23 V, under U3).
+   * - 33
+     - ff, 85 C, 1.08 V: a rising input held count 2 under 20% from -10.3 dBm to U2.
+     - serious
+     - U2 to 1.30 V, placed from tables including this crossing.
+     - Model PDR 10.91 dB; whole circuit 20.96% at -11.0 dBm, count 3 at -10.15 dBm.
 
 Schematic and extraction
 ------------------------
@@ -251,48 +256,3 @@ The rows that the specification judges on extracted transistors, for the present
 The schematic runs of ``pce`` used a record from 2.4 to 4 us, and the figure at -8 dBm passed the drift test over the last 0.55 us (twice the count-3 time constant of the tables). At -3 dBm the schematic reaches U3 at every corner, where the clamp cycles the output between about 3.25 and 3.47 V, so the figure is the load power over the whole 1.6 us record. Only fast_hot passes the drift test there.
 
 The match trim (0.12 pF) was chosen on the extraction, whose wiring adds about 39 fF to each RF node. Without that wiring the schematic's match sits off its centre at count 2, so the output at -13 dBm falls to 0.72 to 0.96 V, and the schematic alone no longer meets ``sensitivity``. At count 3 the schematic gives more at -3 dBm, which brings it to U3. The stress figure is higher on the schematic at every corner, again on stage 3's PMOS assist after -3 dBm arrives with the clock stopped, because the schematic's output stands higher there. The design is centred on the extraction, which is what the specification judges.
-
-Expected stage count at each level
-----------------------------------
-
-The count that the model chooses at each named level, with the input rising from reset and falling again, on the per-count tables of the extracted core and the thresholds measured at each corner (``make model``, recorded runs of commit c754d21, written by ``doc/plots.py``). At fast_hot -13 dBm has two counts, which is finding 24.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Available power
-     - tt rising
-     - tt falling
-     - slow_cold rising
-     - slow_cold falling
-     - fast_hot rising
-     - fast_hot falling
-   * - -18 dBm
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - -13 dBm
-     - 2
-     - 2
-     - 2
-     - 2
-     - 1
-     - 2
-   * - -8 dBm
-     - 3
-     - 3
-     - 3
-     - 3
-     - 3
-     - 3
-   * - -3 dBm
-     - 3
-     - 3
-     - 3
-     - 3
-     - 3
-     - 3
-
