@@ -217,10 +217,10 @@ The table is the results table of the README, with the runs that its last column
      - extracted core, other blocks schematic; CI run of 0eff0a9
    * - sensitivity
      - at least 1 V
-     - 1.205
+     - 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold)
      - met
-     - slow_cold pin_dbm=-13
-     - extracted core, other blocks schematic; CI run of 0eff0a9
+     - fast_hot pin_dbm=-13
+     - extracted core, other blocks schematic; ``from_below`` on b35f129, and from rest the CI run of 0eff0a9
    * - pce_m8
      - at least 25 %
      - 35.99
@@ -326,6 +326,8 @@ The table is the results table of the README, with the runs that its last column
 
 The same run gives, at tt, slow_cold and fast_hot, a PCE of 38.68, 37.03 and 35.99% at -8 dBm and 22.11, 22.42 and 21.03% at -3 dBm, and from rest at -13 dBm the loop stays at count 3 with 1.390, 1.205 and 1.417 V, each from a settled record (extracted core). The core alone gives 39.8, 38.1 and 36.4% at -8 dBm (extracted layout).
 
+The sensitivity figure is the lower of the output from rest (the row's bench) and the output with the input rising from count 1 (``from_below``): 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold).
+
 PCE against available power
 ---------------------------
 
@@ -395,7 +397,7 @@ The sensitivity row asks for 1.0 V at -13 dBm at every corner. The terms below a
      - Figure
      - Run and source
    * - Output from rest, three corners (the loop stays at count 3)
-     - 1.390, 1.205 and 1.417 V, so 0.205 V (20.5%) of margin at slow_cold
+     - 1.390, 1.205 and 1.417 V, so 0.205 V of margin from rest; the lowest output at -13 dBm is 1.090 V, at fast_hot with a rising input (9% of margin)
      - ``sensitivity``, CI run of 0eff0a9, extracted core
    * - Passives against transistors
      - 0.875 V with ss devices and bcs capacitors, 1.246 V with ff devices and wcs capacitors

@@ -30,7 +30,7 @@ Every transistor figure below comes from `.ci/run` (`signoff run` on `signoff/ha
 | function | at most 0 errors | 0 | met | every corner | extracted core, other blocks schematic | CI run of 0eff0a9 |
 | settling | at most 32 cycles | 16.5 | met | tt and slow_cold | extracted core, other blocks schematic | CI run of 0eff0a9 |
 | loop_stability | at most 0 changes | 0 | met | every corner | extracted core, other blocks schematic | CI run of 0eff0a9 |
-| sensitivity | at least 1 V | 1.205 | met | slow_cold pin_dbm=-13 | extracted core, other blocks schematic | CI run of 0eff0a9 |
+| sensitivity | at least 1 V | 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold) | met | fast_hot pin_dbm=-13 | extracted core, other blocks schematic | `from_below` on b35f129; from rest, CI run of 0eff0a9 |
 | pce_m8 | at least 25 % | 35.99 | met | fast_hot pin_dbm=-8 | extracted core, other blocks schematic | CI run of 0eff0a9 |
 | pce_m3 | at least 20 % | 21.03 | met | fast_hot pin_dbm=-3 | extracted core, other blocks schematic | CI run of 0eff0a9 |
 | pdr | at least 10 dB | 11.02 | met by the model, not in CI | fast_hot, rising input | model on tables of the extracted core | `model/pdr.py` on the tables of the `make model` runs of b35f129 and the `thresholds` bench of 5597144 |
@@ -49,7 +49,7 @@ Every transistor figure below comes from `.ci/run` (`signoff run` on `signoff/ha
 | sensitivity_stretch | at least 1 V (stretch) | 0.9103 | missed | tt pin_dbm=-15 | extracted core, other blocks schematic | CI run of 0eff0a9 |
 | core_pce_m8 | at least 25 % | 36.35 | met | fast_hot pin_dbm=-8 | extracted layout | CI run of 0eff0a9 |
 
-Other figures: the final stage counts at -18, -8 and -18 dBm are 1, 3 and 1 at every corner. PCE at -8 dBm is 38.68, 37.03 and 35.99% and at -3 dBm 22.11, 22.42 and 21.03% at typical, slow_cold and fast_hot. From rest at -13 dBm the loop stays at count 3 with 1.390, 1.205 and 1.417 V (`sensitivity`); an input that rises to -13 dBm from count 1 at -18 dBm ends at count 2 with 1.262 V at typical and 1.090 V at fast_hot (`from_below`, `signoff sim` on b35f129, extracted core) and at count 3 with 1.205 V at slow_cold (on 5597144), where count 2 reaches U2. -13 dBm lies in the hysteresis window between counts 2 and 3, where both counts give more than 1.0 V. The stress bench gives 1.723, 2.109 and 1.708 V at typical, slow_cold and fast_hot: at typical stage 3's PMOS assist after the clock stop (24.4 us), at slow_cold the flying plates of stage 3's bypass driver at 18.6 us, after a removal to count 1 decided on samples taken before the -8 dBm step (design notes), and at fast_hot the divider's keeper xku1 (gate to source) at the first removal, 3.1 us; reverse junction bias is 3.62, 3.69 and 3.48 V and forward bias 0.92, 0.95 and 0.87 V. The thresholds are U1 0.504 V, D2 0.496 V, U2 1.301 V, D3 1.002 V and U3 3.352 V at typical against vref 0.3 V; the design notes give how they were placed from the per-count tables of the three corners and of the crossing of ff devices, 85 C and the 1.08 V rail, where the model's PDR is 10.91 dB (crossings page).
+Other figures: the final stage counts at -18, -8 and -18 dBm are 1, 3 and 1 at every corner. PCE at -8 dBm is 38.68, 37.03 and 35.99% and at -3 dBm 22.11, 22.42 and 21.03% at typical, slow_cold and fast_hot. The sensitivity figure is the lower of the output from rest (the row's bench) and the output with the input rising from count 1 (`from_below`): 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold). From rest at -13 dBm the loop stays at count 3 with 1.390, 1.205 and 1.417 V (`sensitivity`); an input that rises to -13 dBm from count 1 at -18 dBm ends at count 2 with 1.262 V at typical and 1.090 V at fast_hot (`from_below`, `signoff sim` on b35f129, extracted core) and at count 3 with 1.205 V at slow_cold (on 5597144), where count 2 reaches U2. -13 dBm lies in the hysteresis window between counts 2 and 3, where both counts give more than 1.0 V. The stress bench gives 1.723, 2.109 and 1.708 V at typical, slow_cold and fast_hot: at typical stage 3's PMOS assist after the clock stop (24.4 us), at slow_cold the flying plates of stage 3's bypass driver at 18.6 us, after a removal to count 1 decided on samples taken before the -8 dBm step (design notes), and at fast_hot the divider's keeper xku1 (gate to source) at the first removal, 3.1 us; reverse junction bias is 3.62, 3.69 and 3.48 V and forward bias 0.92, 0.95 and 0.87 V. The thresholds are U1 0.504 V, D2 0.496 V, U2 1.301 V, D3 1.002 V and U3 3.352 V at typical against vref 0.3 V; the design notes give how they were placed from the per-count tables of the three corners and of the crossing of ff devices, 85 C and the 1.08 V rail, where the model's PDR is 10.91 dB (crossings page).
 
 ## Use
 
