@@ -84,7 +84,7 @@ The divider and comparator rows were run on commit 5597144 and the others before
 The whole circuit on the low rail
 ---------------------------------
 
-The whole harvester (extracted core, the other blocks from their schematics, the controller in d_cosim) and the model bench were run at fast_hot_low from ``benches/whole_crossings.toml``, which holds two rows of its own: PCE of at least 20% with the input stepped from -18 dBm to a level near U2 (``from_below``), and a model PDR of at least 10 dB on the per-count tables of the core at this crossing. With U2 at 1.39 V count 2 was kept there after its PCE had fallen under 20% (design notes, "Count 2 under 20% below U2 on the low rail"), so U2 is placed from tables that include this crossing.
+The whole harvester (extracted core, the other blocks from their schematics, the controller in d_cosim) and the model bench were run at fast_hot_low from ``benches/whole_crossings.toml``, which holds three rows of its own: PCE of at least 20% with the input stepped from -18 dBm to a level near U2 (``from_below``), PCE of at least 20% at -3 dBm (``pce``), and a model PDR of at least 10 dB on the per-count tables of the core at this crossing. With U2 at 1.39 V count 2 was kept there after its PCE had fallen under 20% (design notes, "Count 2 under 20% below U2 on the low rail"), so U2 is placed from tables that include this crossing.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +108,7 @@ The whole harvester (extracted core, the other blocks from their schematics, the
      - not run
      - 20.18% (3.181 V, count 3)
 
-The whole-circuit runs at U2 of 1.30 V are on commit b35f129, whose D3 (1.10 V) does not act in them. The model figures at 1.30 V come from ``model/pdr.py`` at 0.1 dB steps on the tables of that commit's crossing run, with the trip points of 5597144; those at 1.39 V from the tables and trip points of the crossing run on the circuit of a21594f. Count 2 at -16 dBm was refused in the later table run, so its falling figure interpolates count 2 between -18 and -14 dBm. The expected counts at -18, -13, -8 and -3 dBm are 1, 2, 3 and 3 with a rising input and 1, 3, 3 and 3 with a falling one, as at the sign-off corners. PCE at -3 dBm is 20.27% on the table and 20.18% on the whole circuit (``pce``, a third row of that configuration, commit 5597144). The other crossings on the 1.08 V rail (tt at -40 and 85 C, ss at 85 C, ff at -40 C) were not run.
+The whole-circuit runs at U2 of 1.30 V are on commit b35f129, whose D3 (1.10 V) does not act in them. The model figures at 1.30 V come from ``model/pdr.py`` at 0.1 dB steps on the tables of that commit's crossing run, with the trip points of 5597144; those at 1.39 V from the tables and trip points of the crossing run on the circuit of a21594f. Count 2 at -16 dBm was refused in the later table run, so its falling figure interpolates count 2 between -18 and -14 dBm. The expected counts at -18, -13, -8 and -3 dBm are 1, 2, 3 and 3 with a rising input and 1, 3, 3 and 3 with a falling one, as at the sign-off corners. PCE at -3 dBm is 20.27% on the table and 20.18% on the whole circuit (``pce``, commit 5597144). The other crossings on the 1.08 V rail (tt at -40 and 85 C, ss at 85 C, ff at -40 C) were not run.
 
 The drawn core
 --------------
