@@ -194,6 +194,8 @@ The clean-clone CI run of 8e26d26 (the circuit of 5f23bfd) took 6437 s (107 minu
 
 The clean-clone CI run of 0eff0a9 took 5377 s (90 minutes) on 8 cores with nothing else on the machine. The function runs ended about 77 minutes in; two of the stress runs had started about 30 minutes in, the third later, and the last stress run (slow_cold) ended the harvester's configuration. Both verdicts were as expected: SIGNOFF OPEN for the harvester, with only its pending rows failed, and SIGNOFF PASS for the rectifier core. The aim of 60 minutes and 420 CPU minutes with the model bench is still missed, and a 2-core machine would need about three and a half times this wall time, past CI's limit (pending item cpu-per-us).
 
+The clean-clone CI run of 46e92ff (U2 at 1.30 V and D3 at 1.0 V) took 3522 s (59 minutes) of wall time on 8 cores with nothing else on the machine, harvester SIGNOFF OPEN with only its pending rows failed and rectifier core SIGNOFF PASS. A 2-core machine would still need several times this wall time, past CI's limit (pending item cpu-per-us).
+
 Earlier runs: the clean-clone CI run of ea8cda6 (the schematic core, 37 us function bench) took 3993 s (67 minutes) on 8 cores with nothing else running, on a machine where eight parallel runs cost 75 to 78 s per simulated microsecond.
 
 Model bench

@@ -168,8 +168,8 @@ Each figure names its run and whether it comes from the model, the schematic or 
 
    * - Run
      - What it is
-   * - CI run of 0eff0a9
-     - ``.ci/run`` (``signoff run`` on the harvester and rectifier-core configurations) on a clean clone of commit 0eff0a9 (2026-12-25), 30 mismatch samples for the offset; harvester SIGNOFF OPEN, rectifier core SIGNOFF PASS
+   * - CI run of 46e92ff
+     - ``.ci/run`` (``signoff run`` on the harvester and rectifier-core configurations) on a clean clone of commit 46e92ff (2026-12-25), 30 mismatch samples for the offset; harvester SIGNOFF OPEN, rectifier core SIGNOFF PASS
    * - crossing runs
      - each block's shortest bench at fast_hot_low, slow_cold_bcs and fast_hot_wcs, and the whole circuit and the model bench at fast_hot_low (``make crossings``), recorded on the page "Crossings of the specified ranges"
    * - recorded block runs
@@ -180,7 +180,7 @@ Each figure names its run and whether it comes from the model, the schematic or 
 Results
 -------
 
-The table is the results table of the README, with the runs that its last column names: the clean-clone CI run of 0eff0a9 for the transistor rows and the model's rows from ``model/pdr.py`` on the tables and thresholds named there. It holds the same rows and figures as the README's table. The CI run of 0eff0a9 had U2 at 1.39 V and D3 at 1.19 V, and the transistor rows were not rerun outside CI with the present 1.30 and 1.0 V.
+The table is the results table of the README, with the runs that its last column names: the clean-clone CI run of 46e92ff for the transistor rows and the model's rows from ``model/pdr.py`` on the tables and thresholds named there. It holds the same rows and figures as the README's table.
 
 .. list-table::
    :header-rows: 1
@@ -196,43 +196,43 @@ The table is the results table of the README, with the runs that its last column
      - 0
      - met
      - tt
-     - extracted core, other blocks schematic; CI run of 0eff0a9
+     - extracted core, other blocks schematic; CI run of 46e92ff
    * - function
      - at most 0 errors
      - 0
      - met
      - every corner
-     - extracted core, other blocks schematic; CI run of 0eff0a9
+     - extracted core, other blocks schematic; CI run of 46e92ff
    * - settling
      - at most 32 cycles
-     - 16.5
+     - 17.5
      - met
-     - tt and slow_cold
-     - extracted core, other blocks schematic; CI run of 0eff0a9
+     - slow_cold
+     - extracted core, other blocks schematic; CI run of 46e92ff
    * - loop_stability
      - at most 0 changes
      - 0
      - met
      - every corner
-     - extracted core, other blocks schematic; CI run of 0eff0a9
+     - extracted core, other blocks schematic; CI run of 46e92ff
    * - sensitivity
      - at least 1 V
      - 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold)
      - met
      - fast_hot pin_dbm=-13
-     - extracted core, other blocks schematic; ``from_below`` on b35f129, and from rest the CI run of 0eff0a9
+     - extracted core, other blocks schematic; ``from_below`` on b35f129, and from rest the CI run of 46e92ff
    * - pce_m8
      - at least 25 %
-     - 35.99
+     - 35.98
      - met
      - fast_hot pin_dbm=-8
-     - extracted core, other blocks schematic; CI run of 0eff0a9
+     - extracted core, other blocks schematic; CI run of 46e92ff
    * - pce_m3
      - at least 20 %
      - 21.03
      - met
      - fast_hot pin_dbm=-3
-     - extracted core, other blocks schematic; CI run of 0eff0a9
+     - extracted core, other blocks schematic; CI run of 46e92ff
    * - pdr
      - at least 10 dB
      - 11.02
@@ -241,34 +241,34 @@ The table is the results table of the README, with the runs that its last column
      - model on tables of the extracted core; ``model/pdr.py`` on the tables of the ``make model`` runs of b35f129 and the ``thresholds`` bench of 5597144
    * - stress
      - at most 1.32 V
-     - 2.109
+     - 2.108
      - missed
      - slow_cold
-     - extracted core, other blocks schematic; CI run of 0eff0a9
+     - extracted core, other blocks schematic; CI run of 46e92ff
    * - junction
      - at most 12 V
-     - 3.690
+     - 3.675
      - met
      - slow_cold
-     - extracted core, other blocks schematic; CI run of 0eff0a9
+     - extracted core, other blocks schematic; CI run of 46e92ff
    * - offset
      - at most 5 mV
      - 2.773
      - met
      - tt, sigma of 30 samples
-     - schematic; CI run of 0eff0a9
+     - schematic; CI run of 46e92ff
    * - rail_current
      - at most 4 uA
      - 2.776
      - met
      - tt
-     - extracted core, other blocks schematic, plus the routed controller's power report; CI run of 0eff0a9
+     - extracted core, other blocks schematic, plus the routed controller's power report; CI run of 46e92ff
    * - startup
      - at most 20 us
      - 3.77
      - met
      - slow_cold
-     - schematic; CI run of 0eff0a9
+     - schematic; CI run of 46e92ff
    * - model_agreement
      - at most 8 %
      - 1.88
@@ -280,31 +280,31 @@ The table is the results table of the README, with the runs that its last column
      - 0
      - met
      - no corner
-     - RTL and model in Icarus; CI run of 0eff0a9
+     - RTL and model in Icarus; CI run of 46e92ff
    * - logic_reset
      - at most 0 outputs
      - 0
      - met
      - no corner
-     - RTL in Icarus; CI run of 0eff0a9
+     - RTL in Icarus; CI run of 46e92ff
    * - flow_violations
      - at most 0 violations
      - 0
      - met
      - no corner
-     - routed controller; CI run of 0eff0a9
+     - routed controller; CI run of 46e92ff
    * - flow_slack_slow
      - at least 0 ns
      - 0.3323
      - met
      - slow library, 5% derate
-     - routed controller; CI run of 0eff0a9
+     - routed controller; CI run of 46e92ff
    * - flow_slack_fast
      - at least 0 ns
      - 0.0769
      - met
      - fast library, 5% derate
-     - routed controller; CI run of 0eff0a9
+     - routed controller; CI run of 46e92ff
    * - pdr_stretch
      - at least 14 dB (stretch)
      - 12.72
@@ -316,15 +316,15 @@ The table is the results table of the README, with the runs that its last column
      - 0.9103
      - missed
      - tt pin_dbm=-15
-     - extracted core, other blocks schematic; CI run of 0eff0a9
+     - extracted core, other blocks schematic; CI run of 46e92ff
    * - core_pce_m8
      - at least 25 %
      - 36.35
      - met
      - fast_hot pin_dbm=-8
-     - extracted layout; CI run of 0eff0a9
+     - extracted layout; CI run of 46e92ff
 
-The same run gives, at tt, slow_cold and fast_hot, a PCE of 38.68, 37.03 and 35.99% at -8 dBm and 22.11, 22.42 and 21.03% at -3 dBm, and from rest at -13 dBm the loop stays at count 3 with 1.390, 1.205 and 1.417 V, each from a settled record (extracted core). The core alone gives 39.8, 38.1 and 36.4% at -8 dBm (extracted layout).
+The same run gives, at tt, slow_cold and fast_hot, a PCE of 38.68, 37.02 and 35.98% at -8 dBm and 22.11, 22.42 and 21.03% at -3 dBm, and from rest at -13 dBm the loop stays at count 3 with 1.390, 1.205 and 1.417 V, each from a settled record (extracted core). The core alone gives 39.8, 38.1 and 36.4% at -8 dBm (extracted layout).
 
 The sensitivity figure is the lower of the output from rest (the row's bench) and the output with the input rising from count 1 (``from_below``): 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold).
 
@@ -379,7 +379,7 @@ The expected count at each named level, with the input rising from reset and fal
      - 3
      - 3
 
-Each named level has one expected count at every corner in each direction. -13 dBm lies inside the hysteresis window between counts 2 and 3 at every corner, so a rising input holds count 2 there and a falling one count 3. Both give 1.0 V or more (1.09 to 1.30 V at count 2 and 1.23 to 1.42 V at count 3 on the tables), which is what the review's finding 24 asked of a window that holds -13 dBm. At slow_cold count 2 lies only 6 mV under U2 at -13 dBm on the tables, so a rising input there can also end at count 3, as the whole circuit did (``from_below``, 1.205 V). The model's PDR is 12.72 and 13.23 dB at typical, 12.97 and 12.97 dB at slow_cold and 11.02 and 12.25 dB at fast_hot, rising and falling. A rising input loses up to 1 dB at fast_hot, where count 1 hands over at -14.0 dBm and count 2 would give 20% from -15.1 dBm. At the crossing of ff devices, 85 C and the 1.08 V rail it is 10.91 and 12.01 dB (crossings page). Each count is tabled past its hand-overs (count 1 from -20 to -10 dBm, count 2 from -18 to -8 dBm, count 3 from -16 to -3 dBm). The settling rule refused count 1 at -20 dBm at typical and at -18 dBm at fast_hot, and count 3 at -16 dBm at slow_cold, where count 3 hands over at -14.0 dBm. The model interpolates across a refused point, and outside a count's table it keeps the end point's efficiency. At -3 dBm the model's U3 limit holds the output at typical and slow_cold, which gives 22.4 and 22.5% (the transistor ``pce`` bench gave 22.11 and 22.42% there in the CI run of 0eff0a9).
+Each named level has one expected count at every corner in each direction. -13 dBm lies inside the hysteresis window between counts 2 and 3 at every corner, so a rising input holds count 2 there and a falling one count 3. Both give 1.0 V or more (1.09 to 1.30 V at count 2 and 1.23 to 1.42 V at count 3 on the tables), which is what the review's finding 24 asked of a window that holds -13 dBm. At slow_cold count 2 lies only 6 mV under U2 at -13 dBm on the tables, so a rising input there can also end at count 3, as the whole circuit did (``from_below``, 1.205 V). The model's PDR is 12.72 and 13.23 dB at typical, 12.97 and 12.97 dB at slow_cold and 11.02 and 12.25 dB at fast_hot, rising and falling. A rising input loses up to 1 dB at fast_hot, where count 1 hands over at -14.0 dBm and count 2 would give 20% from -15.1 dBm. At the crossing of ff devices, 85 C and the 1.08 V rail it is 10.91 and 12.01 dB (crossings page). Each count is tabled past its hand-overs (count 1 from -20 to -10 dBm, count 2 from -18 to -8 dBm, count 3 from -16 to -3 dBm). The settling rule refused count 1 at -20 dBm at typical and at -18 dBm at fast_hot, and count 3 at -16 dBm at slow_cold, where count 3 hands over at -14.0 dBm. The model interpolates across a refused point, and outside a count's table it keeps the end point's efficiency. At -3 dBm the model's U3 limit holds the output at typical and slow_cold, which gives 22.4 and 22.5% (the transistor ``pce`` bench gave 22.11 and 22.42% there in the CI run of 46e92ff).
 
 Error budget
 ------------
@@ -398,7 +398,7 @@ The sensitivity row asks for 1.0 V at -13 dBm at every corner. The terms below a
      - Run and source
    * - Output from rest, three corners (the loop stays at count 3)
      - 1.390, 1.205 and 1.417 V, so 0.205 V of margin from rest; the lowest output at -13 dBm is 1.090 V, at fast_hot with a rising input (9% of margin)
-     - ``sensitivity``, CI run of 0eff0a9, extracted core
+     - ``sensitivity``, CI run of 46e92ff, extracted core
    * - Passives against transistors
      - 0.875 V with ss devices and bcs capacitors, 1.246 V with ff devices and wcs capacitors
      - ``core`` alone at count 2, crossing runs, extracted layout
@@ -418,12 +418,12 @@ The sensitivity row asks for 1.0 V at -13 dBm at every corner. The terms below a
      - under 0.2% drift over the last time constant, or the record is refused
      - criterion of ``measure/pce.py``
 
-The stretch level of -15 dBm gives 0.910 V at tt (``sensitivity``, CI run of 0eff0a9, extracted core), under its 1.0 V.
+The stretch level of -15 dBm gives 0.910 V at tt (``sensitivity``, CI run of 46e92ff, extracted core), under its 1.0 V.
 
 Thresholds
 ~~~~~~~~~~
 
-Each threshold is vref divided by its tap ratio, so an offset at the comparator input moves the threshold by the offset times threshold / vref. The offset column applies the comparator's offset sigma of 2.773 mV (``comparator``, 30 mismatch samples at tt, CI run of 0eff0a9, schematic) through the tap ratio. This is arithmetic on the recorded sigma, not a run of its own.
+Each threshold is vref divided by its tap ratio, so an offset at the comparator input moves the threshold by the offset times threshold / vref. The offset column applies the comparator's offset sigma of 2.773 mV (``comparator``, 30 mismatch samples at tt, CI run of 46e92ff, schematic) through the tap ratio. This is arithmetic on the recorded sigma, not a run of its own.
 
 .. list-table::
    :header-rows: 1
@@ -559,50 +559,50 @@ Settling, start-up and stress
      - Limit
      - Run and source
    * - Settling after a 10 dB step, worst of both directions
-     - 16.5 cycles (11.5 up)
      - 16.5 cycles (10.5 up)
-     - 15.5 cycles (10.5 up)
+     - 17.5 cycles (10.5 up)
+     - 16.5 cycles (10.5 up)
      - 32 cycles
-     - ``function``, CI run of 0eff0a9, extracted core
+     - ``function``, CI run of 46e92ff, extracted core
    * - Count changes in the last 16 cycles of a dwell
      - 0
      - 0
      - 0
      - 0
-     - ``function``, CI run of 0eff0a9, extracted core
+     - ``function``, CI run of 46e92ff, extracted core
    * - Start-up, rail at 90% to reset released and bias settled
      - 1.65 us
      - 3.77 us
      - 1.19 us
      - 20 us
-     - ``startup``, CI run of 0eff0a9, schematic
+     - ``startup``, CI run of 46e92ff, schematic
    * - Largest MOS voltage (gate to source, gate to drain or drain to source)
-     - 1.723 V
-     - 2.109 V
-     - 1.708 V
+     - 1.721 V
+     - 2.108 V
+     - 1.707 V
      - 1.32 V, missed
-     - ``stress``, CI run of 0eff0a9, extracted core
+     - ``stress``, CI run of 46e92ff, extracted core
    * - Largest reverse junction bias
      - 3.62 V
-     - 3.69 V
+     - 3.68 V
      - 3.48 V
      - 12 V
-     - ``stress``, CI run of 0eff0a9, extracted core
+     - ``stress``, CI run of 46e92ff, extracted core
    * - Largest forward junction bias
      - 0.92 V
-     - 0.95 V
-     - 0.87 V
+     - 0.90 V
+     - 0.86 V
      - none in the specification
-     - ``stress``, CI run of 0eff0a9, extracted core
+     - ``stress``, CI run of 46e92ff, extracted core
 
 The results table carries only the worst settling figure. With each step delayed by 0, 1/4, 1/2 and 3/4 of a clock period, settling took 17.75 to 19.0 cycles down and 10.75 to 13.0 cycles up (``settling_phase``, recorded block run at tt and slow_cold on commit 511dbce, schematic of the previous core).
 
-The stress bench steps the input from -20 to -3 dBm at count 1, back to -20 dBm, to -8 dBm, and then applies -3 dBm with the clock stopped at count 3. Every MOS of the harvester is probed, shunts, drivers and standard cells included. At typical the worst figure is on stage 3's PMOS assist after the clock stop (24.4 us), whose gate is pumped a rail below top and meets the RF crest of its drain. At slow_cold it is on the flying plates of stage 3's bypass driver at 18.6 us: a removal to count 1, decided on samples of the down comparator taken before the -8 dBm step, lets the hold shunt swing the output between about 0.1 and 0.75 V while the plates follow their source node only once a clock cycle (design notes, "Removal on a stale sample at slow_cold"). At fast_hot it is on the divider's series keeper at the first removal from count 3 (3.1 us). The largest forward bias is on the clamp pair of stage 3's PMOS-assist pump, source to bulk, at every corner.
+The stress bench steps the input from -20 to -3 dBm at count 1, back to -20 dBm, to -8 dBm, and then applies -3 dBm with the clock stopped at count 3. Every MOS of the harvester is probed, shunts, drivers and standard cells included. In the CI run of 0eff0a9, whose figures lie within 2 mV of these, the worst figure at typical was on stage 3's PMOS assist after the clock stop (24.4 us), whose gate is pumped a rail below top and meets the RF crest of its drain. At slow_cold it is on the flying plates of stage 3's bypass driver at 18.6 us: a removal to count 1, decided on samples of the down comparator taken before the -8 dBm step, lets the hold shunt swing the output between about 0.1 and 0.75 V while the plates follow their source node only once a clock cycle (design notes, "Removal on a stale sample at slow_cold"). At fast_hot it is on the divider's series keeper at the first removal from count 3 (3.1 us). The largest forward bias is on the clamp pair of stage 3's PMOS-assist pump, source to bulk, at every corner.
 
 Layout
 ------
 
-The rectifier core (the three stages, stage 1's coupling and shunts, both stage switches with their drivers, the storage and the match trim) is drawn from the kit's PCells by ``layout/rectifier_core.py``. It passes the kit's DRC and LVS, and its planted layout fault fails LVS (``signoff run`` on the rectifier-core configuration, CI run of 0eff0a9). The storage is built of 68 um units: five under stage 1 (34.7 pF) and two on each upper stage (13.9 pF). The picture is rendered from the GDS by ``layout/picture.py`` (``make picture``).
+The rectifier core (the three stages, stage 1's coupling and shunts, both stage switches with their drivers, the storage and the match trim) is drawn from the kit's PCells by ``layout/rectifier_core.py``. It passes the kit's DRC and LVS, and its planted layout fault fails LVS (``signoff run`` on the rectifier-core configuration, CI run of 46e92ff). The storage is built of 68 um units: five under stage 1 (34.7 pF) and two on each upper stage (13.9 pF). The picture is rendered from the GDS by ``layout/picture.py`` (``make picture``).
 
 .. figure:: rectifier_core.png
    :width: 60%
@@ -614,7 +614,7 @@ Limitations
 
 The following are open, missed or not simulated:
 
-* The stress row is missed at every corner (2.109 V worst, slow_cold), and the clamp pair of stage 3's PMOS-assist pump forward-biases its junctions by up to 0.95 V.
+* The stress row is missed at every corner (2.108 V worst, slow_cold), and the clamp pair of stage 3's PMOS-assist pump forward-biases its junctions by up to 0.92 V.
 * At slow_cold and -3 dBm the clamp at U3 holds the output either within 15 mV of 3.35 V or in a relaxation cycle of 0.2 V, and a small change elsewhere in the circuit picks one or the other (pending item clamp-modes).
 * The control-rail current meets its limit only while the comparators rest. A clamping up comparator holds the controller's clock gate open, which would take the rail to about 4.8 uA.
 * PDR and the model's agreement with the transistors are met by the model but not judged in CI: the model bench takes about an hour of CPU a corner, and CI would pass its time limit with it. Their figures come from the runs named in the results table and the design notes.

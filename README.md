@@ -22,34 +22,34 @@ The picture is written from the GDS by `layout/picture.py` (`make picture`).
 ```
 ## Results
 
-Every transistor figure below comes from `.ci/run` (`signoff run` on `signoff/harvester.toml` and `signoff/rectifier_core.toml`) on a clean clone of commit 0eff0a9 at the typical, slow_cold and fast_hot corners, with 30 mismatch samples for the offset, except where the run column says otherwise. That run took 5377 s (90 minutes) of wall time on 8 cores with nothing else running. Its harvester verdict is SIGNOFF OPEN: every miss stands in `signoff/pending`, and the pending rows pdr, stress and model_agreement are the only failed items. Later commits move U2 from 1.39 to 1.30 V and D3 from 1.19 to 1.0 V, and the transistor rows were not rerun outside CI with them. The rectifier core is simulated from the capacitance extraction of its layout, and the divider, comparators, bias, reset and controller boundary from their schematics. The figure shown is the worst over the corners, and "where" names the corner that set it. The rows pdr, pdr_stretch and model_agreement come from the model, which CI does not run for its cost, so they stand in `signoff/pending`. The drawn core passes the kit's DRC and LVS, and its planted layout fault fails LVS (`signoff run signoff/rectifier_core.toml` in the same run: SIGNOFF PASS).
+Every transistor figure below comes from `.ci/run` (`signoff run` on `signoff/harvester.toml` and `signoff/rectifier_core.toml`) on a clean clone of commit 46e92ff at the typical, slow_cold and fast_hot corners, with 30 mismatch samples for the offset, except where the run column says otherwise. That run took 3522 s (59 minutes) of wall time on 8 cores with nothing else running. Its harvester verdict is SIGNOFF OPEN: every miss stands in `signoff/pending`, and the pending rows pdr, stress and model_agreement are the only failed items. The rectifier core is simulated from the capacitance extraction of its layout, and the divider, comparators, bias, reset and controller boundary from their schematics. The figure shown is the worst over the corners, and "where" names the corner that set it. The rows pdr, pdr_stretch and model_agreement come from the model, which CI does not run for its cost, so they stand in `signoff/pending`. The drawn core passes the kit's DRC and LVS, and its planted layout fault fails LVS (`signoff run signoff/rectifier_core.toml` in the same run: SIGNOFF PASS).
 
 | row | limit | figure | status | where | source | run |
 |---|---|---|---|---|---|---|
-| function_tt | at most 0 errors | 0 | met | tt | extracted core, other blocks schematic | CI run of 0eff0a9 |
-| function | at most 0 errors | 0 | met | every corner | extracted core, other blocks schematic | CI run of 0eff0a9 |
-| settling | at most 32 cycles | 16.5 | met | tt and slow_cold | extracted core, other blocks schematic | CI run of 0eff0a9 |
-| loop_stability | at most 0 changes | 0 | met | every corner | extracted core, other blocks schematic | CI run of 0eff0a9 |
-| sensitivity | at least 1 V | 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold) | met | fast_hot pin_dbm=-13 | extracted core, other blocks schematic | `from_below` on b35f129; from rest, CI run of 0eff0a9 |
-| pce_m8 | at least 25 % | 35.99 | met | fast_hot pin_dbm=-8 | extracted core, other blocks schematic | CI run of 0eff0a9 |
-| pce_m3 | at least 20 % | 21.03 | met | fast_hot pin_dbm=-3 | extracted core, other blocks schematic | CI run of 0eff0a9 |
+| function_tt | at most 0 errors | 0 | met | tt | extracted core, other blocks schematic | CI run of 46e92ff |
+| function | at most 0 errors | 0 | met | every corner | extracted core, other blocks schematic | CI run of 46e92ff |
+| settling | at most 32 cycles | 17.5 | met | slow_cold | extracted core, other blocks schematic | CI run of 46e92ff |
+| loop_stability | at most 0 changes | 0 | met | every corner | extracted core, other blocks schematic | CI run of 46e92ff |
+| sensitivity | at least 1 V | 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold) | met | fast_hot pin_dbm=-13 | extracted core, other blocks schematic | `from_below` on b35f129; from rest, CI run of 46e92ff |
+| pce_m8 | at least 25 % | 35.98 | met | fast_hot pin_dbm=-8 | extracted core, other blocks schematic | CI run of 46e92ff |
+| pce_m3 | at least 20 % | 21.03 | met | fast_hot pin_dbm=-3 | extracted core, other blocks schematic | CI run of 46e92ff |
 | pdr | at least 10 dB | 11.02 | met by the model, not in CI | fast_hot, rising input | model on tables of the extracted core | `model/pdr.py` on the tables of the `make model` runs of b35f129 and the `thresholds` bench of 5597144 |
-| stress | at most 1.32 V | 2.109 | missed | slow_cold | extracted core, other blocks schematic | CI run of 0eff0a9 |
-| junction | at most 12 V | 3.690 | met | slow_cold | extracted core, other blocks schematic | CI run of 0eff0a9 |
-| offset | at most 5 mV | 2.773 | met | tt, sigma of 30 samples | schematic | CI run of 0eff0a9 |
-| rail_current | at most 4 uA | 2.776 | met | tt | extracted core, other blocks schematic, plus the routed controller's power report | CI run of 0eff0a9 |
-| startup | at most 20 us | 3.77 | met | slow_cold | schematic | CI run of 0eff0a9 |
+| stress | at most 1.32 V | 2.108 | missed | slow_cold | extracted core, other blocks schematic | CI run of 46e92ff |
+| junction | at most 12 V | 3.675 | met | slow_cold | extracted core, other blocks schematic | CI run of 46e92ff |
+| offset | at most 5 mV | 2.773 | met | tt, sigma of 30 samples | schematic | CI run of 46e92ff |
+| rail_current | at most 4 uA | 2.776 | met | tt | extracted core, other blocks schematic, plus the routed controller's power report | CI run of 46e92ff |
+| startup | at most 20 us | 3.77 | met | slow_cold | schematic | CI run of 46e92ff |
 | model_agreement | at most 8 % | 1.88 | met where measured, not in CI | slow_cold | model from rest against the whole circuit from rest at -12 dBm, extracted core | the `make model` runs of b35f129 |
-| logic_bench | at most 0 failures | 0 | met | no corner | RTL and model in Icarus | CI run of 0eff0a9 |
-| logic_reset | at most 0 outputs | 0 | met | no corner | RTL in Icarus | CI run of 0eff0a9 |
-| flow_violations | at most 0 violations | 0 | met | no corner | routed controller | CI run of 0eff0a9 |
-| flow_slack_slow | at least 0 ns | 0.3323 | met | slow library, 5% derate | routed controller | CI run of 0eff0a9 |
-| flow_slack_fast | at least 0 ns | 0.0769 | met | fast library, 5% derate | routed controller | CI run of 0eff0a9 |
+| logic_bench | at most 0 failures | 0 | met | no corner | RTL and model in Icarus | CI run of 46e92ff |
+| logic_reset | at most 0 outputs | 0 | met | no corner | RTL in Icarus | CI run of 46e92ff |
+| flow_violations | at most 0 violations | 0 | met | no corner | routed controller | CI run of 46e92ff |
+| flow_slack_slow | at least 0 ns | 0.3323 | met | slow library, 5% derate | routed controller | CI run of 46e92ff |
+| flow_slack_fast | at least 0 ns | 0.0769 | met | fast library, 5% derate | routed controller | CI run of 46e92ff |
 | pdr_stretch | at least 14 dB (stretch) | 12.72 | missed | tt, rising input | model on tables of the extracted core | as for pdr |
-| sensitivity_stretch | at least 1 V (stretch) | 0.9103 | missed | tt pin_dbm=-15 | extracted core, other blocks schematic | CI run of 0eff0a9 |
-| core_pce_m8 | at least 25 % | 36.35 | met | fast_hot pin_dbm=-8 | extracted layout | CI run of 0eff0a9 |
+| sensitivity_stretch | at least 1 V (stretch) | 0.9103 | missed | tt pin_dbm=-15 | extracted core, other blocks schematic | CI run of 46e92ff |
+| core_pce_m8 | at least 25 % | 36.35 | met | fast_hot pin_dbm=-8 | extracted layout | CI run of 46e92ff |
 
-Other figures: the final stage counts at -18, -8 and -18 dBm are 1, 3 and 1 at every corner. PCE at -8 dBm is 38.68, 37.03 and 35.99% and at -3 dBm 22.11, 22.42 and 21.03% at typical, slow_cold and fast_hot. The sensitivity figure is the lower of the output from rest (the row's bench) and the output with the input rising from count 1 (`from_below`): 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold). From rest at -13 dBm the loop stays at count 3 with 1.390, 1.205 and 1.417 V (`sensitivity`); an input that rises to -13 dBm from count 1 at -18 dBm ends at count 2 with 1.262 V at typical and 1.090 V at fast_hot (`from_below`, `signoff sim` on b35f129, extracted core) and at count 3 with 1.205 V at slow_cold (on 5597144), where count 2 reaches U2. -13 dBm lies in the hysteresis window between counts 2 and 3, where both counts give more than 1.0 V. The stress bench gives 1.723, 2.109 and 1.708 V at typical, slow_cold and fast_hot: at typical stage 3's PMOS assist after the clock stop (24.4 us), at slow_cold the flying plates of stage 3's bypass driver at 18.6 us, after a removal to count 1 decided on samples taken before the -8 dBm step (design notes), and at fast_hot the divider's keeper xku1 (gate to source) at the first removal, 3.1 us; reverse junction bias is 3.62, 3.69 and 3.48 V and forward bias 0.92, 0.95 and 0.87 V. The thresholds are U1 0.504 V, D2 0.496 V, U2 1.301 V, D3 1.002 V and U3 3.352 V at typical against vref 0.3 V; the design notes give how they were placed from the per-count tables of the three corners and of the crossing of ff devices, 85 C and the 1.08 V rail, where the model's PDR is 10.91 dB (crossings page).
+Other figures: the final stage counts at -18, -8 and -18 dBm are 1, 3 and 1 at every corner. PCE at -8 dBm is 38.68, 37.02 and 35.98% and at -3 dBm 22.11, 22.42 and 21.03% at typical, slow_cold and fast_hot. The sensitivity figure is the lower of the output from rest (the row's bench) and the output with the input rising from count 1 (`from_below`): 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold). From rest at -13 dBm the loop stays at count 3 with 1.390, 1.205 and 1.417 V (`sensitivity`); an input that rises to -13 dBm from count 1 at -18 dBm ends at count 2 with 1.262 V at typical and 1.090 V at fast_hot (`from_below`, `signoff sim` on b35f129, extracted core) and at count 3 with 1.205 V at slow_cold (on 5597144), where count 2 reaches U2. -13 dBm lies in the hysteresis window between counts 2 and 3, where both counts give more than 1.0 V. The stress bench gives 1.721, 2.108 and 1.707 V at typical, slow_cold and fast_hot. In the CI run of 0eff0a9, whose figures lie within 2 mV of these, the worst devices were at typical stage 3's PMOS assist after the clock stop (24.4 us), at slow_cold the flying plates of stage 3's bypass driver at 18.6 us, after a removal to count 1 decided on samples taken before the -8 dBm step (design notes), and at fast_hot the divider's keeper xku1 (gate to source) at the first removal, 3.1 us; reverse junction bias is 3.62, 3.68 and 3.48 V and forward bias 0.92, 0.90 and 0.86 V. The thresholds are U1 0.504 V, D2 0.496 V, U2 1.301 V, D3 1.002 V and U3 3.352 V at typical against vref 0.3 V; the design notes give how they were placed from the per-count tables of the three corners and of the crossing of ff devices, 85 C and the 1.08 V rail, where the model's PDR is 10.91 dB (crossings page).
 
 ## Use
 
