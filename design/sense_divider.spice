@@ -9,7 +9,7 @@
 * hands over to count 3 near -10.9 dBm there, three sigma of comparator offset inside the 20% span
 * D3 at 1.01 V on its own tap: after an addition at U2 the hold shunt leaves the output near 0.75 V at slow_cold, and
 * count 3 must climb back over D3 before the wait after the change ends, so D3 lies under count 3's output 0.7 us
-* after the addition; count 3 falls under it at -14 dBm or lower, where count 2 lies 0.18 V or more under U2,
+* after the addition; count 3 falls under it at -14 dBm or lower, where count 2 lies 0.17 V or more under U2,
 * and both counts give 20% and 1.0 V or more inside the window, -13 dBm included
 .param ru1={0.3/0.5}
 .param rd3={0.3/1.01}

@@ -220,7 +220,7 @@ The table is the results table of the README, with the runs that its last column
      - 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold)
      - met
      - fast_hot pin_dbm=-13
-     - extracted core, other blocks schematic; ``from_below`` on b35f129, and from rest the CI run of 46e92ff
+     - extracted core, other blocks schematic; ``from_below`` of ``benches/whole.toml`` at fast_hot on b35f129, and from rest the CI run of 46e92ff
    * - pce_m8
      - at least 25 %
      - 35.98
@@ -310,7 +310,7 @@ The table is the results table of the README, with the runs that its last column
      - 12.72
      - missed
      - tt, rising input
-     - model on tables of the extracted core; as for pdr
+     - model on tables of the extracted core; ``model/pdr.py`` on the tables of the ``make model`` runs of b35f129 and the ``thresholds`` bench of 5597144
    * - sensitivity_stretch
      - at least 1 V (stretch)
      - 0.9103

@@ -24,11 +24,11 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # levels of each count: each count is tabled past the levels where the thresholds hand it over, so that
-# both sweep directions meet tabled levels; with U1 = D2 = 0.5 V, U2 = 1.30 V and D3 = 1.10 V count 1
+# both sweep directions meet tabled levels; with U1 = D2 = 0.5 V, U2 = 1.30 V and D3 = 1.0 V count 1
 # reaches U1 between -16.6 and -14.0 dBm, count 2 falls under D2 near -17 dBm and reaches U2 between
-# -13.0 and -11.0 dBm, and count 3 falls under D3 between -14.6 and -13.5 dBm; count 3 still gives
-# 1.16 V or more at -14 dBm at fast_hot and on its low-rail crossing, so its table goes on to -16 dBm;
-# at slow_cold that point is refused (stage 1's node still climbs), where count 3 hands over near -13.5 dBm
+# -13.0 and -11.0 dBm, and count 3 falls under D3 between -15.1 and -14.0 dBm, so its table goes on to
+# -16 dBm; at slow_cold that point is refused (stage 1's node still climbs), where count 3 hands over
+# near -14.0 dBm, between tabled points
 LEVELS = {
     1: [-20, -18, -16, -14, -12, -10],
     2: [-18, -16, -14, -12, -10, -8],

@@ -30,7 +30,7 @@ Every transistor figure below comes from `.ci/run` (`signoff run` on `signoff/ha
 | function | at most 0 errors | 0 | met | every corner | extracted core, other blocks schematic | CI run of 46e92ff |
 | settling | at most 32 cycles | 17.5 | met | slow_cold | extracted core, other blocks schematic | CI run of 46e92ff |
 | loop_stability | at most 0 changes | 0 | met | every corner | extracted core, other blocks schematic | CI run of 46e92ff |
-| sensitivity | at least 1 V | 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold) | met | fast_hot pin_dbm=-13 | extracted core, other blocks schematic | `from_below` on b35f129; from rest, CI run of 46e92ff |
+| sensitivity | at least 1 V | 1.090 (fast_hot, input rising from -18 dBm; 1.205 from rest, slow_cold) | met | fast_hot pin_dbm=-13 | extracted core, other blocks schematic | `from_below` of `benches/whole.toml` at fast_hot on b35f129; from rest, CI run of 46e92ff |
 | pce_m8 | at least 25 % | 35.98 | met | fast_hot pin_dbm=-8 | extracted core, other blocks schematic | CI run of 46e92ff |
 | pce_m3 | at least 20 % | 21.03 | met | fast_hot pin_dbm=-3 | extracted core, other blocks schematic | CI run of 46e92ff |
 | pdr | at least 10 dB | 11.02 | met by the model, not in CI | fast_hot, rising input | model on tables of the extracted core | `model/pdr.py` on the tables of the `make model` runs of b35f129 and the `thresholds` bench of 5597144 |
@@ -45,7 +45,7 @@ Every transistor figure below comes from `.ci/run` (`signoff run` on `signoff/ha
 | flow_violations | at most 0 violations | 0 | met | no corner | routed controller | CI run of 46e92ff |
 | flow_slack_slow | at least 0 ns | 0.3323 | met | slow library, 5% derate | routed controller | CI run of 46e92ff |
 | flow_slack_fast | at least 0 ns | 0.0769 | met | fast library, 5% derate | routed controller | CI run of 46e92ff |
-| pdr_stretch | at least 14 dB (stretch) | 12.72 | missed | tt, rising input | model on tables of the extracted core | as for pdr |
+| pdr_stretch | at least 14 dB (stretch) | 12.72 | missed | tt, rising input | model on tables of the extracted core | `model/pdr.py` on the tables of the `make model` runs of b35f129 and the `thresholds` bench of 5597144 |
 | sensitivity_stretch | at least 1 V (stretch) | 0.9103 | missed | tt pin_dbm=-15 | extracted core, other blocks schematic | CI run of 46e92ff |
 | core_pce_m8 | at least 25 % | 36.35 | met | fast_hot pin_dbm=-8 | extracted layout | CI run of 46e92ff |
 
